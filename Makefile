@@ -1,0 +1,53 @@
+# NEWTAP build
+
+RTL := rtl/newtap_sync.sv rtl/newtap_reset_sync.sv rtl/newtap_counter.sv \
+       rtl/newtap_thermometer.sv rtl/newtap_logic.sv
+
+IVERILOG := iverilog -g2012 -Wall -Wno-timescale
+COSIM := build/cosim
+
+.PHONY: all cosim clean
+
+all: cosim
+
+# d_cosim logic of the mixed-mode benches
+cosim: $(COSIM)/range_cosim.vvp $(COSIM)/offset_cosim.vvp $(COSIM)/newtap_cosim.vvp
+
+$(COSIM)/range_cosim.vvp: benches/range_cosim.sv benches/threshold_search.sv
+$(COSIM)/offset_cosim.vvp: benches/offset_cosim.sv benches/threshold_search.sv $(RTL)
+$(COSIM)/newtap_cosim.vvp: benches/newtap_cosim.sv $(RTL)
+
+$(COSIM)/%.vvp: | $(COSIM)
+	$(IVERILOG) -s $* -o $@ $^
+
+$(COSIM):
+	mkdir -p $@
+
+clean:
+	rm -rf build/cosim
+
+# whole circuit at typical, with its plot of the codes
+SIM_DIR := build/signoff/newtap.sim.tap/spec/tap/typ_27C_1v20
+
+.PHONY: sim test pytest signoff minutes
+
+sim: cosim
+	signoff sim signoff/newtap.toml tap --corner typ_27C_1v20
+	python3 scripts/plot_codes.py $(SIM_DIR)/codes.txt doc/plots/tap_codes.png
+
+# measurement tests, then the sign-off of every configuration, whole
+test: cosim pytest signoff minutes
+
+pytest:
+	python3 -m pytest -q tests
+
+signoff: cosim
+	@set -e; for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config; \
+	done
+	@echo "== signoff/pending"; cat signoff/pending
+
+minutes:
+	python3 scripts/bench_minutes.py build/signoff

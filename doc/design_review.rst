@@ -1,0 +1,89 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it, and a second
+reading of the plan added three cases (DR9 to DR11). Each row gives the failing case, its
+severity, the fix now in the design, and the bench or run that covers it. "Covered" means the
+named bench runs in CI and prints the figure; "not yet" means the part that would show it is
+still on the pending list (signoff/pending).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 14 30 18
+
+   * - Name
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - A weak-inversion input pair compresses the trim step like tanh(V/2nUT), so the step at
+       the code that cancels 34 mV grows by about 40% at ss_m40C_1v08.
+     - blocks residual_offset
+     - Pair in moderate inversion (gm/Id about 12 /V, 20 uA tail), full trim current below 30%
+       of the tail.
+     - range bench (steps at the ±34 mV codes and at 31/32), offset34 bench at ss_m40C_1v08;
+       covered
+   * - DR2
+     - A range bench with bench sources in place of bias and trim_ref measures another circuit.
+     - blocks trim_range rows
+     - The range bench holds slicer_trim, trim_ref and bias, forces the code through kit buffers
+       and searches ±164 mV in 15 cycles; a railed search fails.
+     - range bench at every corner; covered
+   * - DR3
+     - The replica's own offset and the 31/32 carry lift the local step past 2 mV at the worst
+       seed.
+     - blocks residual_offset
+     - Budget from the residual back: largest local step 1.9 mV, replica σ(Vos)/ΔV ≤ 3%, trim
+       units sized for σu ≤ 1%.
+     - offset bench prints the held code and its local step over 20 seeds; the 31/32 and 47/48
+       seed sweep is not yet run
+   * - DR4
+     - A gate-switched tail restarts at half current while the trim sinks draw full current, so
+       the clocked step differs from the static one.
+     - degrades residual and range margin
+     - Tail current settled before evaluation, P and Q equalised in reset.
+     - range bench prints the transient step against trim_ref's DC step; covered
+   * - DR5
+     - The cutoff rows score 0.72 to 1.41 depending on which VLSB divides fc.
+     - blocks cutoff_slow rows
+     - VLSB is the mean step over the codes the loop visits, from the model's per-code table.
+     - model bench; not yet (model not built)
+   * - DR6
+     - An unresolved sign read as up by some counter bits and down by others jumps the code
+       across half the range.
+     - degrades robustness
+     - One capture flip-flop a sign, its only load; counters and XOR take the captured sign.
+     - RTL (rtl/newtap_logic.sv); the mixed-mode benches fail on an unknown sign; the logic
+       bench case at codes 0, 31, 32, 63 is not yet built
+   * - DR7
+     - In fast mode an offset loop follows a 2.4 mV error at 1.9 MHz, which caps the MSE gain.
+     - degrades mse_improvement
+     - The MSE row runs in slow mode; the fast-mode figure is printed only.
+     - model bench; not yet (model not built)
+   * - DR8
+     - The plan's tap sequence and model command overrun the 30-minute CI aim.
+     - degrades CI time
+     - Tap sequence of about 350 cycles, each long bench sets its minutes, CPU minutes printed.
+     - tap bench timed at ss_m40C_1v08 (README, CPU budget); covered
+   * - DR9
+     - The residual-offset figure was signed, so a loop that stops short (a negative error)
+       passed the one-sided limit.
+     - blocks residual_offset
+     - The figure is the absolute error, taken for each input before the worst is picked; the
+       signed value is printed beside it.
+     - offset bench (residual_mv, residual_signed_mv); covered
+   * - DR10
+     - After a fast lock on a 20 mV sine the code ripples ±2.6 codes; a switch to slow mode
+       followed soon by hold can freeze a 3.8 mV error, since slow mode needs about 1,100
+       cycles to pull it under 2 mV.
+     - degrades residual_offset in use
+     - The port table and datasheet state a minimum slow-mode time of 2,000 cycles before
+       enable falls.
+     - model bench with a 20 mV sine; not yet (model not built)
+   * - DR11
+     - The weight DAC's 0.45 V output compliance was never exercised; every bench loads the
+       outputs with a PMOS diode near 0.7 V.
+     - degrades full_scale in use
+     - The unit cell's sink, cascode and switch are sized to stay saturated at 0.45 V.
+     - wdac bench forces iwp and iwn to 0.45 V and to avdd at every corner; covered

@@ -1,0 +1,65 @@
+* NEWTAP 6-bit trim DAC, unit sinks steered to P or Q
+.subckt trim_dac p q t5 t4 t3 t2 t1 t0 itrim avdd avss
+
+* unit: 0.5/40 (20 um2) at about 85 nA, gm/Id 10 to 12 /V, so sigma(Iu) is near 0.9%.
+* A bit of 2^k units is one device with m = 2^k: its mismatch draw is that of the summed area.
+
+* reference, 16 units under a cascode diode
+* The cascode diode sets the gates of the two cascodes at unit Vgs plus its own Vgs. Each cascode
+* carries up to 63 units at the density of the diode above the reference, so P and Q only
+* see the cascode drains whatever the code.
+XMcd itrim itrim nref avss sg13_lv_nmos w=16u l=0.5u ng=4
+XMref nref nref avss avss sg13_lv_nmos w=0.5u l=40u m=16
+
+* cascodes into P and Q
+XMcp p itrim tp avss sg13_lv_nmos w=1u l=0.5u
+XMcq q itrim tq avss sg13_lv_nmos w=1u l=0.5u
+
+* binary units
+XMu5 b5 nref avss avss sg13_lv_nmos w=0.5u l=40u m=32
+XMu4 b4 nref avss avss sg13_lv_nmos w=0.5u l=40u m=16
+XMu3 b3 nref avss avss sg13_lv_nmos w=0.5u l=40u m=8
+XMu2 b2 nref avss avss sg13_lv_nmos w=0.5u l=40u m=4
+XMu1 b1 nref avss avss sg13_lv_nmos w=0.5u l=40u m=2
+XMu0 b0 nref avss avss sg13_lv_nmos w=0.5u l=40u m=1
+
+* steering, a high bit sends its units to Q and raises the threshold
+XMsq5 tq t5 b5 avss sg13_lv_nmos w=0.5u l=0.13u
+XMsp5 tp n5 b5 avss sg13_lv_nmos w=0.5u l=0.13u
+XMsq4 tq t4 b4 avss sg13_lv_nmos w=0.5u l=0.13u
+XMsp4 tp n4 b4 avss sg13_lv_nmos w=0.5u l=0.13u
+XMsq3 tq t3 b3 avss sg13_lv_nmos w=0.5u l=0.13u
+XMsp3 tp n3 b3 avss sg13_lv_nmos w=0.5u l=0.13u
+XMsq2 tq t2 b2 avss sg13_lv_nmos w=0.5u l=0.13u
+XMsp2 tp n2 b2 avss sg13_lv_nmos w=0.5u l=0.13u
+XMsq1 tq t1 b1 avss sg13_lv_nmos w=0.5u l=0.13u
+XMsp1 tp n1 b1 avss sg13_lv_nmos w=0.5u l=0.13u
+XMsq0 tq t0 b0 avss sg13_lv_nmos w=0.5u l=0.13u
+XMsp0 tp n0 b0 avss sg13_lv_nmos w=0.5u l=0.13u
+
+* bit inverters
+XMin5 n5 t5 avss avss sg13_lv_nmos w=0.3u l=0.13u
+XMip5 n5 t5 avdd avdd sg13_lv_pmos w=0.5u l=0.13u
+XMin4 n4 t4 avss avss sg13_lv_nmos w=0.3u l=0.13u
+XMip4 n4 t4 avdd avdd sg13_lv_pmos w=0.5u l=0.13u
+XMin3 n3 t3 avss avss sg13_lv_nmos w=0.3u l=0.13u
+XMip3 n3 t3 avdd avdd sg13_lv_pmos w=0.5u l=0.13u
+XMin2 n2 t2 avss avss sg13_lv_nmos w=0.3u l=0.13u
+XMip2 n2 t2 avdd avdd sg13_lv_pmos w=0.5u l=0.13u
+XMin1 n1 t1 avss avss sg13_lv_nmos w=0.3u l=0.13u
+XMip1 n1 t1 avdd avdd sg13_lv_pmos w=0.5u l=0.13u
+XMin0 n0 t0 avss avss sg13_lv_nmos w=0.3u l=0.13u
+XMip0 n0 t0 avdd avdd sg13_lv_pmos w=0.5u l=0.13u
+
+* estimated wire loads
+XCw1 tp avss cparasitic c=3f
+XCw2 tq avss cparasitic c=3f
+XCw3 nref avss cparasitic c=5f
+XCw4 itrim avss cparasitic c=2f
+XCw5 b5 avss cparasitic c=2f
+XCw6 b4 avss cparasitic c=1.5f
+XCw7 b3 avss cparasitic c=1f
+XCw8 b2 avss cparasitic c=1f
+XCw9 b1 avss cparasitic c=1f
+XCw10 b0 avss cparasitic c=1f
+.ends trim_dac

@@ -1,0 +1,48 @@
+* NEWTAP trim reference: replica pair at the slicer's current density
+.subckt trim_ref itr_a itr_b itrim_e itrim_g avdd avss
+
+* The replica pair sees a fixed dV across its gates, and its current difference gm*dV is
+* mirrored down to each slicer's trim DAC, so the trim step 2*Iu/gm follows dV and not gm.
+
+* tail mirror, the same devices and bias as the slicer's tail
+* The cascode diode on top only lifts the itr_a pin and biases the sink cascode below.
+XMdc itr_a itr_a nt avss sg13_lv_nmos w=40u l=0.5u ng=4
+XMdt nt nt avss avss sg13_lv_nmos w=40u l=2u ng=4
+XMt cs nt avss avss sg13_lv_nmos w=40u l=2u ng=4
+
+* replica pair, the slicer's 5/2 devices at 10 uA each
+* 1.7 mV sigma over a 65 mV dV is 2.7%.
+XM1 y itr_b cs avss sg13_lv_nmos w=5u l=2u ng=1
+XM2 z gb cs avss sg13_lv_nmos w=5u l=2u ng=1
+
+* gate voltages
+* itr_b flows through rdv into a cascoded copy of the tail current at gb. The rppd
+* divider holds the common mode at avdd/2 and takes up the difference between the two
+* currents. Its own 6 uA through rdv adds a quarter of dV in proportion to avdd, which
+* offsets the rppd spread that sets the rest of dV at the ss and ff corners.
+XRt avdd itr_b avss rppd w=0.5u l=192u b=0
+XRdv itr_b gb avss rppd w=2u l=19.5u b=0
+XRb gb avss avss rppd w=0.5u l=192u b=0
+XMsk ks nt avss avss sg13_lv_nmos w=40u l=2u ng=4
+XMsc gb itr_a ks avss sg13_lv_nmos w=40u l=0.5u ng=4
+
+* current difference
+* z carries I2 into a diode and its copy cancels I2 at y, so the diode at y carries I1 - I2.
+* Long PMOS for 0.5% matching; y and z sit within about 50 mV of each other.
+XMpz z z avdd avdd sg13_lv_pmos w=10u l=4u ng=2
+XMpc y z avdd avdd sg13_lv_pmos w=10u l=4u ng=2
+XMpy y y avdd avdd sg13_lv_pmos w=11u l=4u ng=2
+
+* outputs, (I1 - I2)/5.5 each, into the 16-unit reference of each trim DAC
+XMoe itrim_e y avdd avdd sg13_lv_pmos w=2u l=4u ng=1
+XMog itrim_g y avdd avdd sg13_lv_pmos w=2u l=4u ng=1
+
+* estimated wire loads
+XCw1 y avss cparasitic c=3f
+XCw2 z avss cparasitic c=3f
+XCw3 itr_b avss cparasitic c=3f
+XCw4 gb avss cparasitic c=3f
+XCw5 cs avss cparasitic c=2f
+XCw6 nt avss cparasitic c=3f
+XCw7 ks avss cparasitic c=1f
+.ends trim_ref
