@@ -29,14 +29,19 @@ clean:
 # whole circuit at typical, with its plot of the codes
 SIM_DIR := build/signoff/newtap.sim.tap/spec/tap/typ_27C_1v20
 
-.PHONY: sim test pytest signoff minutes
+.PHONY: deps sim test pytest signoff minutes
 
-sim: cosim
+# Python packages of the scripts and tests
+deps:
+	python3 -m pip install -q --disable-pip-version-check numpy pytest matplotlib
+
+sim: deps cosim
 	signoff sim signoff/newtap.toml tap --corner typ_27C_1v20
+	mkdir -p doc/plots
 	python3 scripts/plot_codes.py $(SIM_DIR)/codes.txt doc/plots/tap_codes.png
 
 # measurement tests, then the sign-off of every configuration, whole
-test: cosim pytest signoff minutes
+test: deps cosim pytest signoff minutes
 
 pytest:
 	python3 -m pytest -q tests

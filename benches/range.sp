@@ -95,7 +95,7 @@ Btc tcode 0 V = (32*v(at5) + 16*v(at4) + 8*v(at3) + 4*v(at2) + 2*v(at1) + v(at0)
 .control
 set num_threads=1
 save vd tcode xf rl pq vdm
-tran 1n 13.8u 0 25n
+tran 1n 13.8u 0 5n
 
 * each result holds through cycles 15 and 16 of its search
 let th = vector(9)

@@ -6,10 +6,10 @@ XMci1 clkb clk avss avss sg13_lv_nmos w=0.5u l=0.13u
 XMcp1 clkb clk avdd avdd sg13_lv_pmos w=1u l=0.13u
 
 * end of evaluation
-* Once the latch stage has decided, P and Q are precharged again and the latch tail is cut for
-* the rest of the low phase. P and Q then never fall below about 0.5 V, so the trim cascodes
-* keep the unit drains at their bias; a unit drain pulled to 0 V recovers over microseconds
-* through the pF-level triode capacitance of the long units and drags the trim current with it.
+* Once the latch stage has decided, done precharges P and Q again and cuts both tails for the
+* rest of the low phase. P and Q then never fall below about 0.45 V, so the trim cascodes keep
+* the unit drains at their bias; a unit drain pulled to 0 V recovers over tens of ns through
+* the pF-level triode capacitance of the long units and drags the trim current with it.
 XMo1 dn1 xp avdd avdd sg13_lv_pmos w=1u l=0.13u
 XMo2 xpqn xq dn1 avdd sg13_lv_pmos w=1u l=0.13u
 XMo3 xpqn xp avss avss sg13_lv_nmos w=0.3u l=0.13u
@@ -30,11 +30,13 @@ XMg5 gtl gpq avss avss sg13_lv_nmos w=0.5u l=0.13u
 XMg6 gtl gpq avdd avdd sg13_lv_pmos w=1u l=0.13u
 
 * tail mirror, 20 uA
-* The tail is never switched: it also runs through the reset devices, so the pair current is
-* settled when evaluation starts. 40/2 in weak inversion leaves the pair 0.1 V at ss and
-* matches its diode to about 1.4%, which the trim step sees through gm.
+* The tail runs through the reset devices for the whole high phase, so the pair current is
+* settled when evaluation starts; the series switch only stops it after the decision, for power.
+* 40/2 in weak inversion leaves the pair 0.1 V at ss and matches its diode to about 1.4%,
+* which the trim step sees through gm.
 XMtd itail itail avss avss sg13_lv_nmos w=40u l=2u ng=4
-XMt cs itail avss avss sg13_lv_nmos w=40u l=2u ng=4
+XMt ct itail avss avss sg13_lv_nmos w=40u l=2u ng=4
+XMts cs doneb ct avss sg13_lv_nmos w=4u l=0.13u
 
 * input pair
 * 5/2 puts gm/Id near 11.5 /V at typical (14 at ss): moderate inversion keeps the step at a
@@ -83,10 +85,21 @@ XCw2 q avss cparasitic c=2f
 XCw3 xp avss cparasitic c=1.5f
 XCw4 xq avss cparasitic c=1.5f
 XCw5 cs avss cparasitic c=2f
+XCw24 ct avss cparasitic c=1f
 XCw6 clkb avss cparasitic c=3f
 XCw7 gtl avss cparasitic c=1f
 XCw12 gpq avss cparasitic c=3f
 XCw13 done avss cparasitic c=1f
+XCw14 doneb avss cparasitic c=1f
+XCw15 xpqn avss cparasitic c=1f
+XCw16 xpb avss cparasitic c=1f
+XCw17 xqb avss cparasitic c=1f
+XCw18 na avss cparasitic c=0.5f
+XCw19 nb avss cparasitic c=0.5f
+XCw20 nd1 avss cparasitic c=0.5f
+XCw21 nd2 avss cparasitic c=0.5f
+XCw22 dn1 avss cparasitic c=0.5f
+XCw23 ng1 avss cparasitic c=0.5f
 XCw8 tl avss cparasitic c=1f
 XCw9 itail avss cparasitic c=3f
 XCw10 sgn avss cparasitic c=1f

@@ -1,19 +1,29 @@
 * NEWTAP 6-bit trim DAC, unit sinks steered to P or Q
 .subckt trim_dac p q t5 t4 t3 t2 t1 t0 itrim avdd avss
 
-* unit: 0.5/40 (20 um2) at about 85 nA, gm/Id 10 to 12 /V, so sigma(Iu) is near 0.9%.
+* unit: 0.5/40 (20 um2) at about 90 nA, gm/Id 10 to 12 /V, so sigma(Iu) is near 0.9%.
 * A bit of 2^k units is one device with m = 2^k: its mismatch draw is that of the summed area.
 
 * reference, 16 units under a cascode diode
-* The cascode diode sets the gates of the two cascodes at unit Vgs plus its own Vgs. Each cascode
-* carries up to 63 units at the density of the diode above the reference, so P and Q only
-* see the cascode drains whatever the code.
+* The cascode diode is 16 times wider than a cascode, so the cascode sources sit 0.15 to 0.2 V
+* below the reference gate. The cascodes then stay saturated until P and Q fall to about 0.35 V,
+* below the point where the latch stage decides, and P and Q see only the cascode drains.
 XMcd itrim itrim nref avss sg13_lv_nmos w=16u l=0.5u ng=4
 XMref nref nref avss avss sg13_lv_nmos w=0.5u l=40u m=16
 
+* cascode gates held to the reference
+* P and Q falling pull the cascode gates down through their overlap, which moved the cascode sources
+* by 5 mV and loaded P or Q with the code-dependent capacitance of the bit nodes (a 1.66 mV step at
+* 31 to 32 against 1.51 mV at the centre). 0.3 pF to the reference gate cuts the kick fourfold.
+XCc itrim nref cap_cmim w=14u l=14u
+
 * cascodes into P and Q
+* One more unit under each cascode keeps it on at codes 0 and 63, where the other side would
+* float, and adds the same current to P and Q.
 XMcp p itrim tp avss sg13_lv_nmos w=1u l=0.5u
 XMcq q itrim tq avss sg13_lv_nmos w=1u l=0.5u
+XMkp tp nref avss avss sg13_lv_nmos w=0.5u l=40u m=1
+XMkq tq nref avss avss sg13_lv_nmos w=0.5u l=40u m=1
 
 * binary units
 XMu5 b5 nref avss avss sg13_lv_nmos w=0.5u l=40u m=32
@@ -62,4 +72,10 @@ XCw7 b3 avss cparasitic c=1f
 XCw8 b2 avss cparasitic c=1f
 XCw9 b1 avss cparasitic c=1f
 XCw10 b0 avss cparasitic c=1f
+XCw11 n5 avss cparasitic c=1f
+XCw12 n4 avss cparasitic c=1f
+XCw13 n3 avss cparasitic c=1f
+XCw14 n2 avss cparasitic c=1f
+XCw15 n1 avss cparasitic c=1f
+XCw16 n0 avss cparasitic c=1f
 .ends trim_dac

@@ -8,7 +8,9 @@
 * The cascode diode on top only lifts the itr_a pin and biases the sink cascode below.
 XMdc itr_a itr_a nt avss sg13_lv_nmos w=40u l=0.5u ng=4
 XMdt nt nt avss avss sg13_lv_nmos w=40u l=2u ng=4
-XMt cs nt avss avss sg13_lv_nmos w=40u l=2u ng=4
+XMt ct nt avss avss sg13_lv_nmos w=40u l=2u ng=4
+* the slicer's tail switch, on
+XMts cs avdd ct avss sg13_lv_nmos w=4u l=0.13u
 
 * replica pair, the slicer's 5/2 devices at 10 uA each
 * 1.7 mV sigma over a 65 mV dV is 2.7%.
@@ -45,4 +47,5 @@ XCw4 gb avss cparasitic c=3f
 XCw5 cs avss cparasitic c=2f
 XCw6 nt avss cparasitic c=3f
 XCw7 ks avss cparasitic c=1f
+XCw8 ct avss cparasitic c=1f
 .ends trim_ref
