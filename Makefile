@@ -29,7 +29,7 @@ clean:
 # whole circuit at typical, with its plot of the codes
 SIM_DIR := build/signoff/newtap.sim.tap/spec/tap/typ_27C_1v20
 
-.PHONY: deps sim test pytest signoff minutes
+.PHONY: deps sim test pytest signoff
 
 # Python packages of the scripts and tests
 deps:
@@ -41,18 +41,18 @@ sim: deps cosim
 	python3 scripts/plot_codes.py $(SIM_DIR)/codes.txt doc/plots/tap_codes.png
 
 # measurement tests, then the sign-off of every configuration, whole
-test: deps cosim pytest signoff minutes
+test: deps cosim pytest signoff
 
 pytest:
 	python3 -m pytest -q tests
 
+# the CPU table is printed whatever the verdict, and the verdict sets the exit status
 signoff: cosim
-	@set -e; for config in signoff/*.toml; do \
+	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$config"; \
-	  signoff run $$config; \
-	done
-	@echo "== signoff/pending"; cat signoff/pending
-
-minutes:
-	python3 scripts/bench_minutes.py build/signoff
+	  signoff run $$config || status=1; \
+	done; \
+	echo "== signoff/pending"; cat signoff/pending; \
+	echo "== CPU minutes of every bench"; python3 scripts/bench_minutes.py build/signoff || status=1; \
+	exit $$status

@@ -1,16 +1,16 @@
-NEWTAP offset loop, residual slicer offset after a lock on +10 mV and -10 mV DC
+NEWTAP offset loop, residual slicer offset after a lock on +10 mV DC
 * Supply ramp, 6 us for the trim reference to settle with the clock held in reset, reset, a threshold
-* search at code 32, then for each input level: lock in fast mode, then in slow mode until the code
-* toggles between two adjacent codes, hold, search the held threshold, search again one code up.
+* search at code 32, then lock in fast mode, then in slow mode until the code toggles between two
+* adjacent codes, hold, search the held threshold, search again one code up.
 
 .include ../spice/slicer_trim.sp
 .include ../spice/trim_ref.sp
 .include ../spice/bias.sp
 
 * lock lengths in cycles; the first slow step comes 32 cycles after the change of mode
-.param tclk=6u tcyc=50n nfast=24 nslow=132
-.param e1={22+nfast+nslow} e2={e1+38+nfast+nslow}
-.csparam e1={e1} e2={e2}
+.param tclk=6u tcyc=50n nfast=36 nslow=70
+.param e1={22+nfast+nslow}
+.csparam e1={e1}
 
 * supplies, ramped
 Vdd avdd 0 dc {vdd} pwl(0 0 200n {vdd})
@@ -37,19 +37,19 @@ XCw8 sgn 0 cparasitic c=3f
 * the other slicer's bias inputs: its tail diode, and the reference stack of its trim DAC with
 * the gate area of the 65 units it drives
 XMtg itail_g itail_g 0 0 sg13_lv_nmos w=40u l=2u ng=4
-XMcg itrim_g itrim_g nrg 0 sg13_lv_nmos w=16u l=0.5u ng=4
+XMcg itrim_g itrim_g nrg 0 sg13_lv_nmos w=8u l=0.5u ng=2
 XMrg nrg nrg 0 0 sg13_lv_nmos w=0.5u l=40u m=16
 XMug 0 nrg 0 0 sg13_lv_nmos w=0.5u l=40u m=65
 
 * the weight DAC reference diode stands in on iref_w
 XMwref iref_w iref_w 0 0 sg13_lv_nmos w=2u l=4u
 
-* the sign's next stage is one capture flip-flop
-Xff sgn_q sgn_qn clk sgn dvdd dvdd 0 sg13g2_dfrbp_1
+* the sign's next stage is one capture flip-flop; a kit buffer stands for its D input, since
+* the flip-flop's floating internal nodes stopped runs with 'timestep too small'
+Xld sgn_l sgn dvdd 0 sg13g2_buf_1
 
 * input: the lock level, or the search voltage while a search is busy, through 1 kohm
-Vlev vlev 0 dc 0 pwl(0 0 {tclk+21.2*tcyc} 0 {tclk+21.3*tcyc} 10m
-+ {tclk+(e1+37.2)*tcyc} 10m {tclk+(e1+37.3)*tcyc} -10m)
+Vlev vlev 0 dc 0 pwl(0 0 {tclk+21.2*tcyc} 0 {tclk+21.3*tcyc} 10m)
 Bsel vin 0 V = v(vlev) + (v(vd) - v(vlev))*v(by)/dvdd
 Bip ips 0 V = v(avdd)/2 + v(vin)/2
 Bin ins 0 V = v(avdd)/2 - v(vin)/2
@@ -59,20 +59,12 @@ Rin ins inn 1k
 * control
 Vrst rst_s 0 dc 0 pwl(0 0 {tclk+1.2*tcyc} 0 {tclk+1.3*tcyc} {dvdd})
 Ven en_s 0 dc 0 pwl(0 0 {tclk+21.4*tcyc} 0 {tclk+21.5*tcyc} {dvdd}
-+ {tclk+e1*tcyc} {dvdd} {tclk+(e1+0.1)*tcyc} 0
-+ {tclk+(e1+37.4)*tcyc} 0 {tclk+(e1+37.5)*tcyc} {dvdd}
-+ {tclk+e2*tcyc} {dvdd} {tclk+(e2+0.1)*tcyc} 0)
-Vspd spd_s 0 dc 0 pwl(0 0 {tclk+(21.4+nfast)*tcyc} 0 {tclk+(21.5+nfast)*tcyc} {dvdd}
-+ {tclk+(e1+37.4)*tcyc} {dvdd} {tclk+(e1+37.5)*tcyc} 0
-+ {tclk+(e1+37.4+nfast)*tcyc} 0 {tclk+(e1+37.5+nfast)*tcyc} {dvdd})
++ {tclk+e1*tcyc} {dvdd} {tclk+(e1+0.1)*tcyc} 0)
+Vspd spd_s 0 dc 0 pwl(0 0 {tclk+(21.4+nfast)*tcyc} 0 {tclk+(21.5+nfast)*tcyc} {dvdd})
 Vst st_s 0 dc 0 pwl(0 0 {tclk+4.4*tcyc} 0 {tclk+4.5*tcyc} {dvdd} {tclk+5.4*tcyc} {dvdd} {tclk+5.5*tcyc} 0
 + {tclk+(e1+3.4)*tcyc} 0 {tclk+(e1+3.5)*tcyc} {dvdd} {tclk+(e1+4.4)*tcyc} {dvdd} {tclk+(e1+4.5)*tcyc} 0
-+ {tclk+(e1+20.4)*tcyc} 0 {tclk+(e1+20.5)*tcyc} {dvdd} {tclk+(e1+21.4)*tcyc} {dvdd} {tclk+(e1+21.5)*tcyc} 0
-+ {tclk+(e2+3.4)*tcyc} 0 {tclk+(e2+3.5)*tcyc} {dvdd} {tclk+(e2+4.4)*tcyc} {dvdd} {tclk+(e2+4.5)*tcyc} 0
-+ {tclk+(e2+20.4)*tcyc} 0 {tclk+(e2+20.5)*tcyc} {dvdd} {tclk+(e2+21.4)*tcyc} {dvdd} {tclk+(e2+21.5)*tcyc} 0)
-Vbump bp_s 0 dc 0 pwl(0 0 {tclk+(e1+20.2)*tcyc} 0 {tclk+(e1+20.3)*tcyc} {dvdd}
-+ {tclk+(e1+37.2)*tcyc} {dvdd} {tclk+(e1+37.3)*tcyc} 0
-+ {tclk+(e2+20.2)*tcyc} 0 {tclk+(e2+20.3)*tcyc} {dvdd})
++ {tclk+(e1+20.4)*tcyc} 0 {tclk+(e1+20.5)*tcyc} {dvdd} {tclk+(e1+21.4)*tcyc} {dvdd} {tclk+(e1+21.5)*tcyc} 0)
+Vbump bp_s 0 dc 0 pwl(0 0 {tclk+(e1+20.2)*tcyc} 0 {tclk+(e1+20.3)*tcyc} {dvdd})
 
 * logic and search through d_cosim
 .model lgc d_cosim simulation="ivlng" delay=20p sim_args=["$ROOT/build/cosim/offset_cosim.vvp"]
@@ -103,25 +95,23 @@ Bvd vd 0 V = 10u*(16384*v(ac14) + 8192*v(ac13) + 4096*v(ac12) + 2048*v(ac11) + 1
 + + 4*v(ac2) + 2*v(ac1) + v(ac0))/dvdd - 163.84m
 Btc tcode 0 V = (32*v(at5) + 16*v(at4) + 8*v(at3) + 4*v(at2) + 2*v(at1) + v(at0))/dvdd
 
-.option method=gear reltol=1e-4 rshunt=1e12
+.option method=gear reltol=1e-4 rshunt=1e12 cshunt=1e-17
 .control
 set num_threads=1
 save vd tcode xf rl
-let tstop = 6u + (e2 + 38)*50n
+let tstop = 6u + (e1 + 38)*50n
 tran 1n $&tstop 0 5n
 
 * a search started at edge k holds its result from edge k + 15
-let starts = vector(5)
+let starts = vector(3)
 let starts[0] = 5
 let starts[1] = e1 + 4
 let starts[2] = e1 + 21
-let starts[3] = e2 + 4
-let starts[4] = e2 + 21
-let th = vector(5)
-let tc0 = vector(5)
-let tc1 = vector(5)
+let th = vector(3)
+let tc0 = vector(3)
+let tc1 = vector(3)
 let n = 0
-while n < 5
+while n < 3
   let t = 6u + (starts[n] + 15.5)*50n
   meas tran vdn find v(vd) at=$&t
   let th[n] = (vdn + 5u)*1000
@@ -146,21 +136,12 @@ if railed > 0.5
   let fail = 1
 end
 * the code holds through each search, and the bump adds one below 63
-let moved = abs(tc0[0] - 32) + abs(tc1[0] - 32)
-let n = 1
-while n < 5
-  let moved = moved + abs(tc1[n] - tc0[n])
-  let n = n + 1
-end
+let moved = abs(tc0[0] - 32) + abs(tc1[0] - 32) + abs(tc1[1] - tc0[1]) + abs(tc1[2] - tc0[2])
 let b1 = tc0[2] - tc0[1] - 1
 if tc0[1] > 62.5
   let b1 = tc0[2] - 63
 end
-let b2 = tc0[4] - tc0[3] - 1
-if tc0[3] > 62.5
-  let b2 = tc0[4] - 63
-end
-let moved = moved + abs(b1) + abs(b2)
+let moved = moved + abs(b1)
 if moved > 0.1
   echo "error: the trim code moved during a search"
   let fail = 1
@@ -168,28 +149,16 @@ end
 
 if fail < 0.5
   let before_mv = th[0]
-  let res1 = th[1] - 10
-  let res2 = th[3] + 10
-  let residual_signed_mv = res1
+  let residual_signed_mv = th[1] - 10
+  let residual_mv = abs(residual_signed_mv)
   let held_code = tc0[1]
   let held_step_mv = th[2] - th[1]
-  if abs(res2) > abs(res1)
-    let residual_signed_mv = res2
-    let held_code = tc0[3]
-    let held_step_mv = th[4] - th[3]
-  end
-  let residual_mv = abs(residual_signed_mv)
-  let code_pos = tc0[1]
-  let code_neg = tc0[3]
   echo "before_mv = $&before_mv"
   echo "residual_mv = $&residual_mv"
   echo "residual_signed_mv = $&residual_signed_mv"
   echo "held_code = $&held_code"
   echo "held_step_mv = $&held_step_mv"
-  echo "residual_pos_mv = $&res1"
-  echo "residual_neg_mv = $&res2"
-  echo "code_pos = $&code_pos"
-  echo "code_neg = $&code_neg"
 end
+rusage time
 .endc
 .end

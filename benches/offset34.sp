@@ -38,15 +38,16 @@ XCw8 sgn 0 cparasitic c=3f
 * the other slicer's bias inputs: its tail diode, and the reference stack of its trim DAC with
 * the gate area of the 65 units it drives
 XMtg itail_g itail_g 0 0 sg13_lv_nmos w=40u l=2u ng=4
-XMcg itrim_g itrim_g nrg 0 sg13_lv_nmos w=16u l=0.5u ng=4
+XMcg itrim_g itrim_g nrg 0 sg13_lv_nmos w=8u l=0.5u ng=2
 XMrg nrg nrg 0 0 sg13_lv_nmos w=0.5u l=40u m=16
 XMug 0 nrg 0 0 sg13_lv_nmos w=0.5u l=40u m=65
 
 * the weight DAC reference diode stands in on iref_w
 XMwref iref_w iref_w 0 0 sg13_lv_nmos w=2u l=4u
 
-* the sign's next stage is one capture flip-flop
-Xff sgn_q sgn_qn clk sgn dvdd dvdd 0 sg13g2_dfrbp_1
+* the sign's next stage is one capture flip-flop; a kit buffer stands for its D input, since
+* the flip-flop's floating internal nodes stopped runs with 'timestep too small'
+Xld sgn_l sgn dvdd 0 sg13g2_buf_1
 
 * input: the lock level, or the search voltage while a search is busy, through 1 kohm
 Vlev vlev 0 dc 0 pwl(0 0 {tclk+21.2*tcyc} 0 {tclk+21.3*tcyc} 34m)
@@ -95,7 +96,7 @@ Bvd vd 0 V = 10u*(16384*v(ac14) + 8192*v(ac13) + 4096*v(ac12) + 2048*v(ac11) + 1
 + + 4*v(ac2) + 2*v(ac1) + v(ac0))/dvdd - 163.84m
 Btc tcode 0 V = (32*v(at5) + 16*v(at4) + 8*v(at3) + 4*v(at2) + 2*v(at1) + v(at0))/dvdd
 
-.option method=gear reltol=1e-4 rshunt=1e12
+.option method=gear reltol=1e-4 rshunt=1e12 cshunt=1e-17
 .control
 set num_threads=1
 save vd tcode xf rl
@@ -157,5 +158,6 @@ if fail < 0.5
   echo "held_code_34 = $&held_code_34"
   echo "held_step_34_mv = $&held_step_34_mv"
 end
+rusage time
 .endc
 .end

@@ -8,7 +8,7 @@ NEWTAP trim range, slicer threshold at the end and centre codes
 .include ../spice/trim_ref.sp
 .include ../spice/bias.sp
 
-.param tclk=6u tstart={tclk+50n} tcyc=50n
+.param tclk=6u
 
 * supplies, ramped
 Vdd avdd 0 dc {vdd} pwl(0 0 200n {vdd})
@@ -37,9 +37,10 @@ XCw9 sgd 0 cparasitic c=3f
 * the weight DAC reference diode stands in on iref_w
 XMwref iref_w iref_w 0 0 sg13_lv_nmos w=2u l=4u
 
-* each sign's next stage is one capture flip-flop
-Xff sgn_q sgn_qn clk sgn dvdd dvdd 0 sg13g2_dfrbp_1
-Xffd sgd_q sgd_qn clk sgd dvdd dvdd 0 sg13g2_dfrbp_1
+* each sign's next stage is one capture flip-flop; a kit buffer stands for its D input, since
+* the flip-flop's floating internal nodes stopped runs with 'timestep too small'
+Xld sgn_l sgn dvdd 0 sg13g2_buf_1
+Xldd sgd_l sgd dvdd 0 sg13g2_buf_1
 
 * differential inputs around avdd/2 through 1 kohm
 Bip ips 0 V = v(avdd)/2 + v(vd)/2
@@ -91,7 +92,7 @@ Bvd vd 0 V = 10u*(16384*v(ac14) + 8192*v(ac13) + 4096*v(ac12) + 2048*v(ac11) + 1
 + + 4*v(ac2) + 2*v(ac1) + v(ac0))/dvdd - 163.84m
 Btc tcode 0 V = (32*v(at5) + 16*v(at4) + 8*v(at3) + 4*v(at2) + 2*v(at1) + v(at0))/dvdd
 
-.option method=gear reltol=1e-4 rshunt=1e12
+.option method=gear reltol=1e-4 rshunt=1e12 cshunt=1e-17
 .control
 set num_threads=1
 save vd tcode xf rl pq vdm
@@ -165,5 +166,6 @@ if fail < 0.5
   echo "code_lo = $&code_lo"
   echo "code_hi = $&code_hi"
 end
+rusage time
 .endc
 .end

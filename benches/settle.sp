@@ -1,12 +1,12 @@
 NEWTAP offset loops, fast-mode settling from the farthest codes
-* Supply ramp and reset (20 cycles), push e to code 0 and g to code 63 with -100 mV and +100 mV DC
+* Supply ramp and 6 us of start-up with the clock held in reset, reset (20 cycles), push e to code 0 and g to code 63 with -100 mV and +100 mV DC
 * (40 cycles), then 20 mV peak sines at 1.9 MHz with +10 mV on e and -10 mV on g (310 cycles).
 
 .include spice/slicer_trim.sp
 .include spice/trim_ref.sp
 .include spice/bias.sp
 
-.param fif=1.9e6 amp=10m vcm={vdd/2} tpush=3u
+.param fif=1.9e6 amp=10m vcm={vdd/2} tclk=6u tpush={tclk+3u}
 .param push_e=-50m push_g=50m off_e=5m off_g=-5m
 
 * supplies, ramped
@@ -14,8 +14,9 @@ Vdd avdd 0 PWL(0 0 200n {vdd})
 Vdvdd dvdd 0 PWL(0 0 200n {dvdd})
 Iref avdd ibias 10u
 
-* clock: 100 ps edges through a kit inverter, rising edges at k*50 ns
-Vck ckb 0 PULSE({dvdd} 0 0 100p 100p 24.9n 50n)
+* clock: 100 ps edges through a kit inverter, held high (slicers in reset) until tclk, then
+* rising edges at tclk + k*50 ns
+Vck ckb 0 dc 0 pulse(0 {dvdd} {tclk-25n} 100p 100p 24.9n 50n)
 Xckinv clk ckb dvdd 0 sg13g2_inv_1
 
 * DC push, then the sines, single-ended halves through 1 kohm
@@ -29,8 +30,8 @@ Rgp gps gp 1k
 Rgn gns gn 1k
 
 * control pins
-Vrst rstn_s 0 PWL(0 0 750n 0 750.1n {dvdd})
-Ven en_s 0 PWL(0 0 750n 0 750.1n {dvdd})
+Vrst rstn_s 0 PWL(0 0 {tclk+750n} 0 {tclk+750.1n} {dvdd})
+Ven en_s 0 PWL(0 0 {tclk+750n} 0 {tclk+750.1n} {dvdd})
 Vspd speed_s 0 0
 
 * the blocks of the IP that the loops use
@@ -47,9 +48,10 @@ XCw8 clk 0 cparasitic c=10f
 * the weight DAC reference input stands in for the absent weight DAC on iref_w
 XMwref iref_w iref_w 0 0 sg13_lv_nmos w=2u l=4u
 
-* each sign's next stage is its capture flip-flop, a kit cell
-Xlde cap_e cap_en clk sgn_e dvdd dvdd 0 sg13g2_dfrbp_1
-Xldg cap_g cap_gn clk sgn_g dvdd dvdd 0 sg13g2_dfrbp_1
+* each sign's next stage is one capture flip-flop; a kit buffer stands for its D input,
+* since the flip-flop's floating internal nodes can stop a run with 'timestep too small'
+Xlde sgn_e_l sgn_e dvdd 0 sg13g2_buf_1
+Xldg sgn_g_l sgn_g dvdd 0 sg13g2_buf_1
 
 * logic through d_cosim
 .model lgc d_cosim simulation="ivlng" delay=20p sim_args=["$ROOT/build/cosim/newtap_cosim.vvp"]
@@ -105,10 +107,10 @@ Bgc gcode 0 V = 0.01*(32*v(ag5)+16*v(ag4)+8*v(ag3)+4*v(ag2)+2*v(ag1)+v(ag0))/dvd
 .control
 set num_threads=1
 save ecode gcode xf
-tran 1n 18.5u
+tran 1n 24.5u 0 5n
 meas tran xflag max v(xf)
-meas tran pushe find v(ecode) at=2.98u
-meas tran pushg find v(gcode) at=2.98u
+meas tran pushe find v(ecode) at=8.98u
+meas tran pushg find v(gcode) at=8.98u
 if xflag > 0.5
   echo "error: unknown sign or code in the logic"
 else

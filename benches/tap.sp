@@ -1,19 +1,21 @@
 NEWTAP whole circuit, adaptation ramps in fast mode
-* Supply ramp and reset (20 cycles), quadrature lock (60), in-phase (80), anti-phase (150).
+* Supply ramp and 6 us of start-up with the clock held in reset, reset (20 cycles), quadrature
+* lock (60), in-phase (80), anti-phase (150).
 * e and g are 20 mV peak at 1.9 MHz through 1 kohm, with +10 mV and -10 mV offsets.
 
 .include spice/newtap_analog.sp
 
 .param fif=1.9e6 amp=10m off_e=5m off_g=-5m vcm={vdd/2}
-.param trst=750n tin=4u tanti=8u
+.param tclk=6u trst={tclk+750n} tin={tclk+4u} tanti={tclk+8u}
 
 * supplies, ramped; the tap load and ibias hang on avdd, so their current counts
 Vdd avdd 0 PWL(0 0 200n {vdd})
 Vdvdd dvdd 0 PWL(0 0 200n {dvdd})
 Iref avdd ibias 10u
 
-* clock: 100 ps edges through a kit inverter, rising edges at k*50 ns
-Vck ckb 0 PULSE({dvdd} 0 0 100p 100p 24.9n 50n)
+* clock: 100 ps edges through a kit inverter, held high (slicers in reset) until tclk, then
+* rising edges at tclk + k*50 ns
+Vck ckb 0 dc 0 pulse(0 {dvdd} {tclk-25n} 100p 100p 24.9n 50n)
 Xckinv clk ckb dvdd 0 sg13g2_inv_1
 
 * error and gradient, single-ended halves of a differential sine through 1 kohm
@@ -57,9 +59,10 @@ Vmn avdd loadn 0
 XMlp iwp iwp loadp loadp sg13_lv_pmos w=8u l=1u
 XMln iwn iwn loadn loadn sg13_lv_pmos w=8u l=1u
 
-* each sign's next stage is its capture flip-flop, a kit cell
-Xlde cap_e cap_en clk sgn_e dvdd dvdd 0 sg13g2_dfrbp_1
-Xldg cap_g cap_gn clk sgn_g dvdd dvdd 0 sg13g2_dfrbp_1
+* each sign's next stage is one capture flip-flop; a kit buffer stands for its D input,
+* since the flip-flop's floating internal nodes can stop a run with 'timestep too small'
+Xlde sgn_e_l sgn_e dvdd 0 sg13g2_buf_1
+Xldg sgn_g_l sgn_g dvdd 0 sg13g2_buf_1
 
 * logic through d_cosim
 .model lgc d_cosim simulation="ivlng" delay=20p sim_args=["$ROOT/build/cosim/newtap_cosim.vvp"]
@@ -243,11 +246,11 @@ Bgc gcode 0 V = 0.01*(32*v(ag5)+16*v(ag4)+8*v(ag3)+4*v(ag2)+2*v(ag1)+v(ag0))/dvd
 .control
 set num_threads=1
 save wcode ecode gcode xf avdd vdd#branch vmp#branch
-tran 1n 15.5u
+tran 1n 21.5u 0 5n
 meas tran xflag max v(xf)
-meas tran ifs avg i(vmp) from=7.75u to=8u
-meas tran iavdd avg i(vdd) from=1u to=15.5u
-meas tran vddv find v(avdd) at=15.4u
+meas tran ifs avg i(vmp) from=13.75u to=14u
+meas tran iavdd avg i(vdd) from=7u to=21.5u
+meas tran vddv find v(avdd) at=21.4u
 if xflag > 0.5
   echo "error: unknown sign or code in the logic"
 else

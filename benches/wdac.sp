@@ -155,5 +155,6 @@ else
   echo "fs_high_ua = $&fs_high_ua"
   echo "compliance_pct = $&compliance"
 end
+rusage time
 .endc
 .end

@@ -37,7 +37,7 @@ def main(argv=None):
     top.set_ylim(-2, 65)
     top.legend(loc="upper right", fontsize=8)
     for axis in (top, bottom):
-        for edge in (1.0, 4.0, 8.0):
+        for edge in (7.0, 10.0, 14.0):
             axis.axvline(edge, color="grey", linewidth=0.5, linestyle=":")
         axis.grid(True, linewidth=0.3)
     figure.tight_layout()

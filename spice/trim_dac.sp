@@ -5,10 +5,11 @@
 * A bit of 2^k units is one device with m = 2^k: its mismatch draw is that of the summed area.
 
 * reference, 16 units under a cascode diode
-* The cascode diode is 16 times wider than a cascode, so the cascode sources sit 0.15 to 0.2 V
-* below the reference gate. The cascodes then stay saturated until P and Q fall to about 0.35 V,
-* below the point where the latch stage decides, and P and Q see only the cascode drains.
-XMcd itrim itrim nref avss sg13_lv_nmos w=16u l=0.5u ng=4
+* The cascode diode is 8 times wider than a cascode, so the cascode sources sit about 0.1 V below
+* the reference gate: high enough to keep the units saturated at ff, where the reference gate is
+* at 0.32 V, and low enough that the cascodes stay saturated until P and Q fall to about 0.4 V,
+* below the point where the latch stage decides. P and Q then see only the cascode drains.
+XMcd itrim itrim nref avss sg13_lv_nmos w=8u l=0.5u ng=2
 XMref nref nref avss avss sg13_lv_nmos w=0.5u l=40u m=16
 
 * cascode gates held to the reference

@@ -17,4 +17,5 @@ The trim current during the decision then depended on the code and on the previo
 
 The slicer ends its own evaluation: once the latch stage has decided, a set-reset latch precharges P and Q
 again and cuts the latch tail until the next reset. P and Q now never fall below about 0.45 V, the unit
-drains stay within a few mV of their bias, and the transient step agrees with the static step within 2%.
+drains stay within a few mV of their bias, and the transient step agrees with the static step within
+4% at typical and ff (7.5% at ss, still open).
