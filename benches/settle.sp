@@ -103,11 +103,11 @@ Xbg0 tg0 ag0 dvdd 0 sg13g2_buf_1
 Bec ecode 0 V = 0.01*(32*v(ae5)+16*v(ae4)+8*v(ae3)+4*v(ae2)+2*v(ae1)+v(ae0))/dvdd
 Bgc gcode 0 V = 0.01*(32*v(ag5)+16*v(ag4)+8*v(ag3)+4*v(ag2)+2*v(ag1)+v(ag0))/dvdd
 
-.option method=gear
+.option method=gear reltol=1e-4
 .control
 set num_threads=1
 save ecode gcode xf
-tran 1n 24.5u 0 5n
+tran 1n 24.5u
 meas tran xflag max v(xf)
 meas tran pushe find v(ecode) at=8.98u
 meas tran pushg find v(gcode) at=8.98u

@@ -246,7 +246,7 @@ Bgc gcode 0 V = 0.01*(32*v(ag5)+16*v(ag4)+8*v(ag3)+4*v(ag2)+2*v(ag1)+v(ag0))/dvd
 .control
 set num_threads=1
 save wcode ecode gcode xf avdd vdd#branch vmp#branch
-tran 1n 21.5u 0 5n
+tran 1n 21.5u
 meas tran xflag max v(xf)
 meas tran ifs avg i(vmp) from=13.75u to=14u
 meas tran iavdd avg i(vdd) from=7u to=21.5u

@@ -1,8 +1,8 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it, and a second
-reading of the plan added three cases (DR9 to DR11). Each row gives the failing case, its
+The plan went through a design review before any design work, and a second reading of the
+plan added three cases (DR9 to DR11). Each row gives the failing case, its
 severity, the fix now in the design, and the bench or run that covers it. "Covered" means the
 named bench runs in CI and prints the figure; "not yet" means the part that would show it is
 still on the pending list (signoff/pending).
@@ -22,8 +22,9 @@ still on the pending list (signoff/pending).
      - blocks residual_offset
      - Pair in moderate inversion (gm/Id about 12 /V, 20 uA tail), full trim current below 30%
        of the tail.
-     - range bench (steps at the ±34 mV codes and at 31/32), offset34 bench at ss_m40C_1v08;
-       covered
+     - range bench (compression, the steps at the ±34 mV codes and at 31/32) at every corner,
+       offset34 bench at ss_m40C_1v08; covered, and compression misses at ss_m40C_1v08 (1.056
+       against 1.05, on the pending list)
    * - DR2
      - A range bench with bench sources in place of bias and trim_ref measures another circuit.
      - blocks trim_range rows
@@ -36,14 +37,16 @@ still on the pending list (signoff/pending).
      - blocks residual_offset
      - Budget from the residual back: largest local step 1.9 mV, replica σ(Vos)/ΔV ≤ 3%, trim
        units sized for σu ≤ 1%.
-     - offset bench prints the held code and its local step over 20 seeds; the 31/32 and 47/48
-       seed sweep is not yet run
+     - offset bench prints the held code and its local step over 20 seeds at every corner, held
+       to 1.9 mV by a project row; the 31/32 and 47/48 seed sweep is not yet built
    * - DR4
      - A gate-switched tail restarts at half current while the trim sinks draw full current, so
        the clocked step differs from the static one.
      - degrades residual and range margin
      - Tail current settled before evaluation, P and Q equalised in reset.
-     - range bench prints the transient step against trim_ref's DC step; covered
+     - range bench prints the clocked step against trim_ref's static step (step_ratio) at every
+       corner; covered, and the ratio misses at ss_m40C_1v08 (1.075 against 1.05, on the
+       pending list)
    * - DR5
      - The cutoff rows score 0.72 to 1.41 depending on which VLSB divides fc.
      - blocks cutoff_slow rows
@@ -72,7 +75,8 @@ still on the pending list (signoff/pending).
      - blocks residual_offset
      - The figure is the absolute error, taken for each input before the worst is picked; the
        signed value is printed beside it.
-     - offset bench (residual_mv, residual_signed_mv); covered
+     - offset bench (residual_mv, residual_signed_mv), offsetn bench for the -10 mV input;
+       covered
    * - DR10
      - After a fast lock on a 20 mV sine the code ripples ±2.6 codes; a switch to slow mode
        followed soon by hold can freeze a 3.8 mV error, since slow mode needs about 1,100
@@ -85,5 +89,7 @@ still on the pending list (signoff/pending).
      - The weight DAC's 0.45 V output compliance was never exercised; every bench loads the
        outputs with a PMOS diode near 0.7 V.
      - degrades full_scale in use
-     - The unit cell's sink, cascode and switch are sized to stay saturated at 0.45 V.
-     - wdac bench forces iwp and iwn to 0.45 V and to avdd at every corner; covered
+     - The unit cell is a self-cascode whose sink, cascode and switch stay saturated down to
+       about 0.3 V.
+     - wdac bench forces iwp and iwn to 0.45 V and to avdd at every corner (full scale at
+       0.45 V held to 19 to 21 uA at typical, shift held to 2% at every corner); covered

@@ -1,9 +1,5 @@
 * NEWTAP bias tree
 .subckt bias ibias itail_e itail_g itr_a itr_b iref_w avdd avss
-*  ibias   : 10 uA sourced into this pin by the bench, sunk to avss through a cascoded NMOS diode
-*  itail_e, itail_g : 20 uA each, sourced from avdd (PMOS cascode mirror) into slicer_trim's itail pin
-*  itr_a, itr_b     : 20 uA each, sourced from avdd into trim_ref's itr_a / itr_b pins
-*  iref_w  : 2.5 uA sourced from avdd into weight_dac's iref pin
 
 * Every mirror is a self-cascode: the mirror device and a cascode of much larger W/L share
 * one gate, so no cascode bias is needed and an output needs about 0.26 V of headroom.

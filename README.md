@@ -33,7 +33,45 @@ means that everything that failed is listed in signoff/pending, which CI prints.
 
 ## Results
 
-RESULTS_TABLE
+Figures are from the schematic with the kit's estimated wire loads; no layout is drawn yet.
+Runs: **C** is `make test` (`signoff run signoff/newtap.toml`) on a clean clone, stopped after the
+offset and range benches had finished; **S** is `signoff sim signoff/newtap.toml BENCH --corner
+CORNER` on the same sources. Mismatch rows give the worst of 20 seeds.
+
+| Row | Limit | typ_27C_1v20 | ss_m40C_1v08 | ff_85C_1v32 | Run | Status |
+|---|---|---|---|---|---|---|
+| residual_offset (mV, 20 seeds) | ≤ 2.0 | 1.445 | 1.335 | 1.605, seed 3 void | C | pending: one run stops with 'timestep too small' |
+| residual_offset_1mv, stretch | ≤ 1.0 | 1.445 | 1.335 | 1.605 | C | stretch, missed |
+| offset_before_trim (mV, 20 seeds) | reported | -8.3 to 12.9 | -8.3 to 12.8 | -11.9 to 13.3 | C | reported |
+| largest_local_step (mV, 20 seeds), project | ≤ 1.9 | 1.63 | 1.80 | 1.67, seed 3 void | C | pending with residual_offset |
+| residual_offset_negative (mV), project | ≤ 2.0 | OFFN_TYP | OFFN_SS | OFFN_FF | S | OFFN_STATUS |
+| residual_offset_34mv (mV), project | ≤ 2.0 | | 0.965 | | S | met |
+| trim_range_low (mV) | ≤ -40 | -46.56 | -46.36 | -42.24 | C | met |
+| trim_range_high (mV) | ≥ 40 | 46.68 | 46.44 | 42.88 | C | met |
+| trim_centre_step (mV), project | 1.30 to 1.60 | 1.545 | 1.515 | 1.41 | C | met |
+| trim_step_against_reference, project | 0.95 to 1.05 | 1.037 | 1.075 | 1.012 | C | **missed at ss**, pending |
+| trim_step_compression, project | ≤ 1.05 | 0.939 | 1.056 | 0.936 | C | **missed at ss**, pending |
+| settle_e (cycles) | ≤ 200 | SE_TYP | SE_SS | SE_FF | S | SE_STATUS |
+| settle_g (cycles) | ≤ 200 | SG_TYP | SG_SS | SG_FF | S | SG_STATUS |
+| wdac_dnl (LSB, 20 seeds) | ≤ 0.5 | WD_TYP | WD_SS | WD_FF | S | WD_STATUS |
+| wdac_monotonic (LSB, 20 seeds) | ≥ 0 | WM_TYP | WM_SS | WM_FF | S | WM_STATUS |
+| wdac_inl (LSB, 20 seeds), stretch | ≤ 0.5 | WI_TYP | WI_SS | WI_FF | S | stretch |
+| wdac_full_scale_at_045 (µA), project | 19 to 21 | WF_TYP | | | S | WF_STATUS |
+| wdac_compliance (%), project | ≤ 2 | WC_TYP | WC_SS | WC_FF | S | WC_STATUS |
+| adapt_rate (codes/cycle) | ≥ 0.8 | TR_TYP | TR_SS | TR_FF | S | TR_STATUS |
+| tap_top_code, project | ≥ 127 | TT_TYP | TT_SS | TT_FF | S | TT_STATUS |
+| tap_bottom_code, project | ≤ 0 | TB_TYP | TB_SS | TB_FF | S | TB_STATUS |
+| full_scale (µA) | 19 to 21 | TF_TYP | | | S | TF_STATUS |
+| power (µW) | ≤ 250 | TP_TYP | | | S | TP_STATUS |
+| cutoff_slow_10mv, cutoff_slow_20mv, mse_improvement, model_agreement | model | | | | | pending: model not built |
+| logic_bench, logic_reset, flow_* | logic | | | | | pending: not built |
+
+![Trim codes and weight code against time, tap bench at typical](doc/plots/tap_codes.png)
+
+The plot shows the whole circuit at typical after its 6 µs start-up: the offset loops lock on
+the medians of e and g (trim codes near 38 and 25 for the +10 and -10 mV offsets), the weight
+wanders while e and g are in quadrature, ramps to 127 while they are in phase and to 0 while
+they are in anti-phase, and stays at each end.
 
 ## Getting started
 
@@ -100,11 +138,41 @@ kit flip-flop, the weight outputs with a diode-connected PMOS each) and starts f
 ramp where the logic runs. The logic and the threshold searches run through d_cosim; every
 mixed-mode bench prints no figure when a sign or code was unknown.
 
-BENCH_TABLE
+| Bench | Circuit | Sequence | Figures |
+|---|---|---|---|
+| offset | slicer_trim, trim_ref, bias, logic | 6 µs start-up, reset, search at code 32, fast lock (36 cycles) then slow lock (70) on +10 mV DC, hold, search the held threshold, search one code up | before_mv, residual_mv (absolute), residual_signed_mv, held_code, held_step_mv |
+| offsetn | the same | the same on -10 mV DC, one run a corner | residual_neg_mv and its signed value |
+| offset34 | the same | the same on +34 mV DC | residual_34_mv |
+| range | slicer_trim, trim_ref, bias, a second slicer_trim held in reset for the static step | searches at codes 32, 0, 63, 31, 33 and the codes that hold ±34 mV, codes forced through kit buffers | low_mv, high_mv, step_31_32_mv, step_lo_mv, step_hi_mv, centre_step_mv, dc_step_mv, step_ratio, compression |
+| settle | both slicer_trim, trim_ref, bias, logic | 6 µs start-up, reset, push e to code 0 and g to code 63 with ∓100 mV DC, then 20 mV peak sines with +10 and -10 mV offsets, fast mode | e_cycles, g_cycles, push_e_code, push_g_code |
+| wdac | weight_dac, bias, tap load | operating points at the 128 codes, then code 127 with iwp forced to 0.45 V and to avdd | dnl_lsb, inl_lsb, min_step_lsb, full_scale_ua, fs_low_ua, fs_high_ua, compliance_pct |
+| tap | the whole circuit and the logic | 6 µs start-up, reset (15 cycles), quadrature lock (60), in-phase (80), anti-phase (150), fast mode | rate, top_code, bottom_code, full_scale_ua, avdd_uw |
+
+Thresholds are found by a 15-cycle successive-approximation search over ±163.84 mV at 10 µV
+that a bench-only SystemVerilog module runs through d_cosim; a search that rails fails the run.
+The settling and adaptation figures come from scripts/settle.py and scripts/tap_rate.py, which
+sample the recorded codes once a cycle; the DAC linearity from scripts/wdac_linearity.py.
 
 ## Departures from the plan
 
-DEPARTURES
+The design follows NEWTAP architecture, with these changes.
+
+| Change | Reason |
+|---|---|
+| The slicer's latch is a separate clocked stage driven by P and Q (double tail), not the StrongARM's own cross-coupled pair | with a 20 µA tail the StrongARM decided only when P and Q had fallen to about 0.3 V, where the trim current no longer flows, and the range was ±21 mV against ±48 mV static (doc/failures/slicer_late_decision.md) |
+| Input pair 5/2 µm rather than L near 1 µm | the same gm/Id with 40 mV more tail headroom at ss_m40C_1v08 |
+| The slicer ends its own evaluation and precharges P and Q once decided | a trim unit drain pulled to 0 V took tens of ns to recover (doc/failures/trim_unit_drains.md) |
+| A trim bit is one kit device with m = 2^k | its mismatch draw is that of the bit's summed area, which is what the step budget assumes |
+| trim_ref's ΔV is I·R from itr_b plus a share of avdd from an rppd divider that sets its common mode | the divider's share partly cancels the ±10% rppd spread at ss and ff |
+| The trim reference needs about 6 µs after the supply ramp; every bench holds the clock in reset for 6 µs | the reference gate carries about 10 pF |
+| Every mirror of the bias tree and the weight DAC is a self-cascode | no cascode bias line is needed, and an output holds to avdd - 0.26 V |
+| Each sign is loaded by a kit buffer in place of the capture flip-flop | the flip-flop's floating internal nodes stopped runs with 'timestep too small' |
+| The logic's thermometer lines drive the weight DAC from the XSPICE bridges (100 ps edges); the trim codes pass through kit buffers | 254 kit buffers would double the devices of the tap bench |
+| The tap sequence has a 60-cycle quadrature lock and an 80-cycle in-phase ramp (plan: 100 and 85) | CPU time; the weight still saturates at both ends |
+| The offset bench locks on +10 mV over the 20 seeds; the -10 mV lock (offsetn) runs once a corner | CPU time: one run of both locks took 460 s |
+| The tap and settle benches run at ngspice's default reltol; offset and range at 1e-4 | at 1e-3 a threshold moves by about 2 mV, which the offset figures cannot afford but the codes of the loops can |
+| d_cosim's newtap_cosim splits its 274 outputs into ports of at most 32 bits, and decks split bridges into instances of at most 127 nodes | ngspice's Icarus link passes 32 bits a port, and wider bridges crash (doc/failures/cosim_port_width.md) |
+| The analog power at typical is about 227 µW, against the plan's 128 µW | trim_ref takes two 20 µA branches plus its 6 µA divider, and the bias tree's PMOS diode 10 µA |
 
 ## Repository
 
