@@ -44,25 +44,25 @@ CORNER` on the same sources. Mismatch rows give the worst of 20 seeds.
 | residual_offset_1mv, stretch | ≤ 1.0 | 1.445 | 1.335 | 1.605 | C | stretch, missed |
 | offset_before_trim (mV, 20 seeds) | reported | -8.3 to 12.9 | -8.3 to 12.8 | -11.9 to 13.3 | C | reported |
 | largest_local_step (mV, 20 seeds), project | ≤ 1.9 | 1.63 | 1.80 | 1.67, seed 3 void | C | pending with residual_offset |
-| residual_offset_negative (mV), project | ≤ 2.0 | OFFN_TYP | OFFN_SS | OFFN_FF | S | OFFN_STATUS |
+| residual_offset_negative (mV), project | ≤ 2.0 | 0.425 | 0.575 | 0.995 | S | met |
 | residual_offset_34mv (mV), project | ≤ 2.0 | | 0.965 | | S | met |
 | trim_range_low (mV) | ≤ -40 | -46.56 | -46.36 | -42.24 | C | met |
 | trim_range_high (mV) | ≥ 40 | 46.68 | 46.44 | 42.88 | C | met |
 | trim_centre_step (mV), project | 1.30 to 1.60 | 1.545 | 1.515 | 1.41 | C | met |
 | trim_step_against_reference, project | 0.95 to 1.05 | 1.037 | 1.075 | 1.012 | C | **missed at ss**, pending |
 | trim_step_compression, project | ≤ 1.05 | 0.939 | 1.056 | 0.936 | C | **missed at ss**, pending |
-| settle_e (cycles) | ≤ 200 | SE_TYP | SE_SS | SE_FF | S | SE_STATUS |
-| settle_g (cycles) | ≤ 200 | SG_TYP | SG_SS | SG_FF | S | SG_STATUS |
-| wdac_dnl (LSB, 20 seeds) | ≤ 0.5 | WD_TYP | WD_SS | WD_FF | S | WD_STATUS |
-| wdac_monotonic (LSB, 20 seeds) | ≥ 0 | WM_TYP | WM_SS | WM_FF | S | WM_STATUS |
-| wdac_inl (LSB, 20 seeds), stretch | ≤ 0.5 | WI_TYP | WI_SS | WI_FF | S | stretch |
-| wdac_full_scale_at_045 (µA), project | 19 to 21 | WF_TYP | | | S | WF_STATUS |
-| wdac_compliance (%), project | ≤ 2 | WC_TYP | WC_SS | WC_FF | S | WC_STATUS |
-| adapt_rate (codes/cycle) | ≥ 0.8 | TR_TYP | TR_SS | TR_FF | S | TR_STATUS |
-| tap_top_code, project | ≥ 127 | TT_TYP | TT_SS | TT_FF | S | TT_STATUS |
-| tap_bottom_code, project | ≤ 0 | TB_TYP | TB_SS | TB_FF | S | TB_STATUS |
-| full_scale (µA) | 19 to 21 | TF_TYP | | | S | TF_STATUS |
-| power (µW) | ≤ 250 | TP_TYP | | | S | TP_STATUS |
+| settle_e (cycles) | ≤ 200 | 56 | 56 | 56 | S | met |
+| settle_g (cycles) | ≤ 200 | 71 | 73 | 73 | S | met |
+| wdac_dnl (LSB, 20 seeds) | ≤ 0.5 | 0.078 | 0.094 | 0.067 | S | met |
+| wdac_monotonic (LSB, 20 seeds) | ≥ 0 | 0.922 | 0.906 | 0.933 | S | met |
+| wdac_inl (LSB, 20 seeds), stretch | ≤ 0.5 | 0.335 | 0.406 | 0.287 | S | stretch |
+| wdac_full_scale_at_045 (µA), project | 19 to 21 | 20.09 (19.72 to 20.55 over seeds) | | | S | met |
+| wdac_compliance (%), project | ≤ 2 | 0.25 | 0.13 | 0.52 | S | met |
+| adapt_rate (codes/cycle); adapt_rate_typical, project, at typical alone | ≥ 0.8 | 0.887 | 0.907 | void | S | met at typ and ss; pending at ff: the run stops with 'timestep too small' |
+| tap_top_code, project | ≥ 127 | 127 | 127 | void | S | pending at ff, as adapt_rate |
+| tap_bottom_code, project | ≤ 0 | 0 | 0 | void | S | pending at ff, as adapt_rate |
+| full_scale (µA) | 19 to 21 | 19.98 | | | S | met |
+| power (µW) | ≤ 250 | 228.0 | | | S | met |
 | cutoff_slow_10mv, cutoff_slow_20mv, mse_improvement, model_agreement | model | | | | | pending: model not built |
 | logic_bench, logic_reset, flow_* | logic | | | | | pending: not built |
 
@@ -152,6 +152,27 @@ Thresholds are found by a 15-cycle successive-approximation search over ±163.84
 that a bench-only SystemVerilog module runs through d_cosim; a search that rails fails the run.
 The settling and adaptation figures come from scripts/settle.py and scripts/tap_rate.py, which
 sample the recorded codes once a cycle; the DAC linearity from scripts/wdac_linearity.py.
+
+## CPU time
+
+ngspice's analysis time, one thread a run, on this 8-core machine with other runs beside it.
+The tap bench is the longest single run; signoff runs up to eight runs at once.
+
+| Bench | Runs in CI | CPU minutes a run | CPU minutes in all |
+|---|---|---|---|
+| offset | 20 seeds × 3 corners | 3.0 | 183 (C) |
+| offsetn | 3 | 3 | 9 |
+| offset34 | 1 | 5 | 5 |
+| range | 3 | 4.4 | 13 (C) |
+| settle | 3 | 13 to 14 | 40 |
+| wdac | 20 seeds × 3 corners | 0.5 to 1.1 | about 45 |
+| tap | 3 | 24 to 25 (11 for the voided ff run) | about 60 |
+| all | | | about 365, so about 50 to 60 minutes of CI on 8 cores |
+
+This is over the 30-minute aim and inside CI's 120 minutes. The offset bench takes half of it:
+its slicer needs about 240 time points a cycle at reltol 1e-4, and 20 seeds at three corners
+are locked. `make test` prints the table of every bench after each run
+(scripts/bench_minutes.py).
 
 ## Departures from the plan
 
