@@ -56,3 +56,14 @@ signoff: cosim
 	echo "== signoff/pending"; cat signoff/pending; \
 	echo "== CPU minutes of every bench"; python3 scripts/bench_minutes.py build/signoff || status=1; \
 	exit $$status
+
+# -10 mV lock over 20 seeds at the corner with the largest local step, recorded in doc/
+.PHONY: offset-sweep
+offset-sweep: deps cosim
+	@mkdir -p build; status=0; \
+	signoff sim signoff/newtap.toml offset --corner ss_m40C_1v08 --at level=-0.01 > build/offset_sweep.log 2>&1 || status=$$?; \
+	{ echo "# Offset bench at -10 mV over 20 seeds"; echo; \
+	  echo "Written by \`make offset-sweep\`, which runs \`signoff sim signoff/newtap.toml offset --corner ss_m40C_1v08 --at level=-0.01\` on the schematic."; \
+	  echo "The corner is the one with the largest local step in the 20-seed runs at +10 mV. signoff sim applies the level to every row of the bench, so each row line below is a -10 mV run, whatever its name; exit status $$status."; \
+	  echo; echo '```'; cat build/offset_sweep.log; echo '```'; } > doc/offset_sweep.md; \
+	exit $$status

@@ -1,16 +1,21 @@
-NEWTAP offset loop, residual slicer offset after a lock on +10 mV DC
+NEWTAP offset loop, residual slicer offset after a lock on a DC level
 * Supply ramp, 6 us for the trim reference to settle with the clock held in reset, reset, a threshold
 * search at code 32, then lock in fast mode, then in slow mode until the code toggles between two
-* adjacent codes, hold, search the held threshold, search again one code up.
+* adjacent codes, hold, search the held threshold, search again one code towards the input.
 
 .include ../spice/slicer_trim.sp
 .include ../spice/trim_ref.sp
 .include ../spice/bias.sp
 
-* lock lengths in cycles; the first slow step comes 32 cycles after the change of mode
-.param tclk=6u tcyc=50n nfast=36 nslow=70
+* input DC level; rows set -10 mV and +-34 mV with at
+.param level=10m
+
+* lock lengths in cycles; the first slow step comes 32 cycles after the change of mode. The
+* slow lock is longer where the fast lock may end up to four codes from the held pair.
+.param tclk=6u tcyc=50n nfast=36 nslow={abs(level) > 20m ? 132 : 70}
 .param e1={22+nfast+nslow}
 .csparam e1={e1}
+.csparam level={level}
 
 * supplies, ramped
 Vdd avdd 0 dc {vdd} pwl(0 0 200n {vdd})
@@ -49,7 +54,7 @@ XMwref iref_w iref_w 0 0 sg13_lv_nmos w=2u l=4u
 Xld sgn_l sgn dvdd 0 sg13g2_buf_1
 
 * input: the lock level, or the search voltage while a search is busy, through 1 kohm
-Vlev vlev 0 dc 0 pwl(0 0 {tclk+21.2*tcyc} 0 {tclk+21.3*tcyc} 10m)
+Vlev vlev 0 dc 0 pwl(0 0 {tclk+21.2*tcyc} 0 {tclk+21.3*tcyc} {level})
 Bsel vin 0 V = v(vlev) + (v(vd) - v(vlev))*v(by)/dvdd
 Bip ips 0 V = v(avdd)/2 + v(vin)/2
 Bin ins 0 V = v(avdd)/2 - v(vin)/2
@@ -64,6 +69,8 @@ Vspd spd_s 0 dc 0 pwl(0 0 {tclk+(21.4+nfast)*tcyc} 0 {tclk+(21.5+nfast)*tcyc} {d
 Vst st_s 0 dc 0 pwl(0 0 {tclk+4.4*tcyc} 0 {tclk+4.5*tcyc} {dvdd} {tclk+5.4*tcyc} {dvdd} {tclk+5.5*tcyc} 0
 + {tclk+(e1+3.4)*tcyc} 0 {tclk+(e1+3.5)*tcyc} {dvdd} {tclk+(e1+4.4)*tcyc} {dvdd} {tclk+(e1+4.5)*tcyc} 0
 + {tclk+(e1+20.4)*tcyc} 0 {tclk+(e1+20.5)*tcyc} {dvdd} {tclk+(e1+21.4)*tcyc} {dvdd} {tclk+(e1+21.5)*tcyc} 0)
+* bump direction, taken from the held search: down when the threshold lies above the input
+Bdn dn_s 0 V = v(vd) + 5u > v(vlev) ? v(dvdd) : 0
 Vbump bp_s 0 dc 0 pwl(0 0 {tclk+(e1+20.2)*tcyc} 0 {tclk+(e1+20.3)*tcyc} {dvdd})
 
 * logic and search through d_cosim
@@ -71,9 +78,9 @@ Vbump bp_s 0 dc 0 pwl(0 0 {tclk+(e1+20.2)*tcyc} 0 {tclk+(e1+20.3)*tcyc} {dvdd})
 .model clk_in adc_bridge(in_low={dvdd/2} in_high={dvdd/2} rise_delay=1p fall_delay=1p)
 .model sgn_in adc_bridge(in_low={0.3*dvdd} in_high={0.7*dvdd} rise_delay=1p fall_delay=1p)
 .model lgc_out dac_bridge(out_low=0 out_high={dvdd} t_rise=100p t_fall=100p)
-Abin [clk rst_s en_s spd_s st_s bp_s] [dclk drst den dspd dst dbp] clk_in
+Abin [clk rst_s en_s spd_s st_s bp_s dn_s] [dclk drst den dspd dst dbp ddn] clk_in
 Absg [sgn] [dsgn] sgn_in
-Alg [dclk drst den dspd dst dbp dsgn]
+Alg [dclk drst den dspd dst dbp ddn dsgn]
 + [dxf drl dby dt5 dt4 dt3 dt2 dt1 dt0
 + dc14 dc13 dc12 dc11 dc10 dc9 dc8 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0] lgc
 Abo [dxf drl dby dt5 dt4 dt3 dt2 dt1 dt0
@@ -135,28 +142,36 @@ if railed > 0.5
   echo "error: a threshold search railed"
   let fail = 1
 end
-* the code holds through each search, and the bump adds one below 63
+* the code holds through each search, and the bump moves one code towards the input
+let dir = 1
+if th[1] > 1000*level
+  let dir = -1
+end
 let moved = abs(tc0[0] - 32) + abs(tc1[0] - 32) + abs(tc1[1] - tc0[1]) + abs(tc1[2] - tc0[2])
-let b1 = tc0[2] - tc0[1] - 1
-if tc0[1] > 62.5
+let b1 = tc0[2] - tc0[1] - dir
+if tc0[1] + dir > 63.5
   let b1 = tc0[2] - 63
+end
+if tc0[1] + dir < -0.5
+  let b1 = tc0[2]
 end
 let moved = moved + abs(b1)
 if moved > 0.1
-  echo "error: the trim code moved during a search"
+  echo "error: the trim code moved during a search, or the bump went the wrong way"
   let fail = 1
 end
 
 if fail < 0.5
   let before_mv = th[0]
-  let residual_signed_mv = th[1] - 10
+  let residual_signed_mv = th[1] - 1000*level
   let residual_mv = abs(residual_signed_mv)
   let held_code = tc0[1]
-  let held_step_mv = th[2] - th[1]
+  let held_step_mv = dir*(th[2] - th[1])
   echo "before_mv = $&before_mv"
   echo "residual_mv = $&residual_mv"
   echo "residual_signed_mv = $&residual_signed_mv"
   echo "held_code = $&held_code"
+  echo "bump_dir = $&dir"
   echo "held_step_mv = $&held_step_mv"
 end
 rusage time

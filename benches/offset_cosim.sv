@@ -2,15 +2,16 @@
 
 // Offset bench logic: newtap_logic around one slicer, with a threshold search.
 // The slicer's sign feeds both the offset counter of e and the search, and the
-// deck holds enable low while a search runs. bump raises the trim code by one
-// (at most to 63) while it is high, to measure the local step at the held code.
+// deck holds enable low while a search runs. bump moves the trim code by one while
+// it is high, down if dn was high at its rising edge and up otherwise, so the local
+// step is measured on the side of the held code where the input lies.
 module offset_cosim (
-  input  logic [6:0]  vin,
+  input  logic [7:0]  vin,
   output logic [23:0] vout
 );
 
-  logic clk, rst_n, enable, speed, start, bump, sgn;
-  assign {clk, rst_n, enable, speed, start, bump, sgn} = vin;
+  logic clk, rst_n, enable, speed, start, bump, dn, sgn;
+  assign {clk, rst_n, enable, speed, start, bump, dn, sgn} = vin;
 
   logic [5:0]   trim_e, trim_g, trim;
   logic [6:0]   weight;
@@ -43,7 +44,18 @@ module offset_cosim (
     .railed(railed)
   );
 
-  assign trim = (bump && trim_e != 6'd63) ? trim_e + 6'd1 : trim_e;
+  logic down = 1'b0;
+
+  always @(posedge bump)
+    down <= dn;
+
+  always_comb begin
+    trim = trim_e;
+    if (bump && down && trim_e != 6'd0)
+      trim = trim_e - 6'd1;
+    else if (bump && !down && trim_e != 6'd63)
+      trim = trim_e + 6'd1;
+  end
 
   // unknown sign or output once reset is released
   always @(posedge clk)

@@ -2,7 +2,7 @@ Design review
 =============
 
 The plan went through a design review before any design work, and a second reading of the
-plan added three cases (DR9 to DR11). Each row gives the failing case, its
+plan added three cases (DR9 to DR11). The review of the first cut added DR12 to DR17. Each row gives the failing case, its
 severity, the fix now in the design, and the bench or run that covers it. "Covered" means the
 named bench runs in CI and prints the figure; "not yet" means the part that would show it is
 still on the pending list (signoff/pending).
@@ -23,7 +23,7 @@ still on the pending list (signoff/pending).
      - Pair in moderate inversion (gm/Id about 12 /V, 20 uA tail), full trim current below 30%
        of the tail.
      - range bench (compression, the steps at the ±34 mV codes and at 31/32) at every corner,
-       offset34 bench at ss_m40C_1v08; covered, and compression misses at ss_m40C_1v08 (1.056
+       offset bench at ±34 mV at every corner; covered, and compression misses at ss_m40C_1v08 (1.056
        against 1.05, on the pending list)
    * - DR2
      - A range bench with bench sources in place of bias and trim_ref measures another circuit.
@@ -75,7 +75,7 @@ still on the pending list (signoff/pending).
      - blocks residual_offset
      - The figure is the absolute error, taken for each input before the worst is picked; the
        signed value is printed beside it.
-     - offset bench (residual_mv, residual_signed_mv), offsetn bench for the -10 mV input;
+     - offset bench (residual_mv, residual_signed_mv), with the -10 mV input once a corner;
        covered
    * - DR10
      - After a fast lock on a 20 mV sine the code ripples ±2.6 codes; a switch to slow mode
@@ -93,3 +93,45 @@ still on the pending list (signoff/pending).
        about 0.3 V.
      - wdac bench forces iwp and iwn to 0.45 V and to avdd at every corner (full scale at
        0.45 V held to 19 to 21 uA at typical, shift held to 2% at every corner); covered
+   * - DR12
+     - The trim step follows the rppd sheet resistance and avdd: fast and hot at 1.08 V with bcs
+       resistors gives -39.52 / +40.16 mV, fast and cold at 1.32 V with wcs resistors a 1.75 mV
+       centre step.
+     - blocks trim_range rows at the crossings
+     - Planned: ibias specified as a V/R current of the rppd type, and ΔV as ibias times an rppd
+       resistor times a ratio, with no share of avdd. Not built yet.
+     - crossing rows of the range bench; not yet (on the pending list)
+   * - DR13
+     - Trim units written with m share one width draw, and the unit σ is about 1.25%.
+     - blocks residual_offset over mismatch
+     - Planned: every unit its own instance, σu ≤ 1% with the width term. Not built yet.
+     - offset bench over 20 seeds, DR3 seed sweep; not yet (on the pending list)
+   * - DR14
+     - The bench bumped the held code up, so holding the upper code of a toggle measured the
+       step above it and never the step that bounds the residual.
+     - degrades the largest_local_step row
+     - The bump goes one code towards the input: down when the held threshold lies above the
+       input, up when below. The bench prints the direction (bump_dir).
+     - offset bench (held_step_mv, bump_dir); tests/test_offset_step.py plants a large step on
+       each side of the held code in an ideal slicer and checks that it is the one measured;
+       covered
+   * - DR15
+     - The offset run at ff_85C_1v32 seed 3 and the tap run at ff_85C_1v32 stop with 'timestep
+       too small'.
+     - residual_offset and adapt_rate unproven at ff
+     - Not mended yet; the cause is being looked for at the stalled node.
+     - offset and tap benches at ff_85C_1v32; not yet (on the pending list)
+   * - DR16
+     - The clocked centre step is 7.5% above the static one at ss_m40C_1v08.
+     - eats the step window
+     - Not mended yet.
+     - range bench step_ratio at every corner; misses at ss_m40C_1v08 (on the pending list)
+   * - DR17
+     - The 20-seed lock ran on +10 mV only, so the lower half of the array was never held over
+       seeds.
+     - degrades residual_offset coverage
+     - One offset deck with a level parameter. CI runs -10 mV, +34 mV and -34 mV once at every
+       corner (rows residual_offset_negative, residual_offset_34mv,
+       residual_offset_minus_34mv), and `make offset-sweep` runs -10 mV over 20 seeds at
+       ss_m40C_1v08 into doc/offset_sweep.md.
+     - offset bench; covered

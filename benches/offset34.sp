@@ -1,163 +1,0 @@
-NEWTAP offset loop, residual slicer offset after a lock on +34 mV DC
-* Supply ramp, 6 us for the trim reference to settle with the clock held in reset, reset, a threshold
-* search at code 32, then lock in fast mode, then in slow mode until the code toggles between two
-* adjacent codes, hold, search the held threshold, search again one code up. At +34 mV the pair
-* works far from balance, where its transfer compresses the most.
-
-.include ../spice/slicer_trim.sp
-.include ../spice/trim_ref.sp
-.include ../spice/bias.sp
-
-* lock lengths in cycles; the first slow step comes 32 cycles after the change of mode
-.param tclk=6u tcyc=50n nfast=36 nslow=132
-.param e1={22+nfast+nslow}
-.csparam e1={e1}
-
-* supplies, ramped
-Vdd avdd 0 dc {vdd} pwl(0 0 200n {vdd})
-Vdvdd dvdd 0 dc {dvdd} pwl(0 0 200n {dvdd})
-Iref avdd ibias 10u
-
-* clock: held in reset until tclk, rising edge k at tclk + k*50 ns
-Vck ckb 0 dc 0 pulse(0 {dvdd} {tclk-25n} 100p 100p 24.9n 50n)
-Xckinv clk ckb dvdd 0 sg13g2_inv_1
-
-* the blocks
-Xbias ibias itail_e itail_g itr_a itr_b iref_w avdd 0 bias
-Xtref itr_a itr_b itrim_e itrim_g avdd 0 trim_ref
-Xdut inp inn clk t5 t4 t3 t2 t1 t0 itail_e itrim_e sgn avdd 0 slicer_trim
-XCw1 itail_e 0 cparasitic c=8f
-XCw2 itail_g 0 cparasitic c=8f
-XCw3 itrim_e 0 cparasitic c=8f
-XCw4 itrim_g 0 cparasitic c=8f
-XCw5 itr_a 0 cparasitic c=4f
-XCw6 itr_b 0 cparasitic c=4f
-XCw7 clk 0 cparasitic c=10f
-XCw8 sgn 0 cparasitic c=3f
-
-* the other slicer's bias inputs: its tail diode, and the reference stack of its trim DAC with
-* the gate area of the 65 units it drives
-XMtg itail_g itail_g 0 0 sg13_lv_nmos w=40u l=2u ng=4
-XMcg itrim_g itrim_g nrg 0 sg13_lv_nmos w=8u l=0.5u ng=2
-XMrg nrg nrg 0 0 sg13_lv_nmos w=0.5u l=40u m=16
-XMug 0 nrg 0 0 sg13_lv_nmos w=0.5u l=40u m=65
-
-* the weight DAC reference diode stands in on iref_w
-XMwref iref_w iref_w 0 0 sg13_lv_nmos w=2u l=4u
-
-* the sign's next stage is one capture flip-flop; a kit buffer stands for its D input, since
-* the flip-flop's floating internal nodes stopped runs with 'timestep too small'
-Xld sgn_l sgn dvdd 0 sg13g2_buf_1
-
-* input: the lock level, or the search voltage while a search is busy, through 1 kohm
-Vlev vlev 0 dc 0 pwl(0 0 {tclk+21.2*tcyc} 0 {tclk+21.3*tcyc} 34m)
-Bsel vin 0 V = v(vlev) + (v(vd) - v(vlev))*v(by)/dvdd
-Bip ips 0 V = v(avdd)/2 + v(vin)/2
-Bin ins 0 V = v(avdd)/2 - v(vin)/2
-Rip ips inp 1k
-Rin ins inn 1k
-
-* control
-Vrst rst_s 0 dc 0 pwl(0 0 {tclk+1.2*tcyc} 0 {tclk+1.3*tcyc} {dvdd})
-Ven en_s 0 dc 0 pwl(0 0 {tclk+21.4*tcyc} 0 {tclk+21.5*tcyc} {dvdd}
-+ {tclk+e1*tcyc} {dvdd} {tclk+(e1+0.1)*tcyc} 0)
-Vspd spd_s 0 dc 0 pwl(0 0 {tclk+(21.4+nfast)*tcyc} 0 {tclk+(21.5+nfast)*tcyc} {dvdd})
-Vst st_s 0 dc 0 pwl(0 0 {tclk+4.4*tcyc} 0 {tclk+4.5*tcyc} {dvdd} {tclk+5.4*tcyc} {dvdd} {tclk+5.5*tcyc} 0
-+ {tclk+(e1+3.4)*tcyc} 0 {tclk+(e1+3.5)*tcyc} {dvdd} {tclk+(e1+4.4)*tcyc} {dvdd} {tclk+(e1+4.5)*tcyc} 0
-+ {tclk+(e1+20.4)*tcyc} 0 {tclk+(e1+20.5)*tcyc} {dvdd} {tclk+(e1+21.4)*tcyc} {dvdd} {tclk+(e1+21.5)*tcyc} 0)
-Vbump bp_s 0 dc 0 pwl(0 0 {tclk+(e1+20.2)*tcyc} 0 {tclk+(e1+20.3)*tcyc} {dvdd})
-
-* logic and search through d_cosim
-.model lgc d_cosim simulation="ivlng" delay=20p sim_args=["$ROOT/build/cosim/offset_cosim.vvp"]
-.model clk_in adc_bridge(in_low={dvdd/2} in_high={dvdd/2} rise_delay=1p fall_delay=1p)
-.model sgn_in adc_bridge(in_low={0.3*dvdd} in_high={0.7*dvdd} rise_delay=1p fall_delay=1p)
-.model lgc_out dac_bridge(out_low=0 out_high={dvdd} t_rise=100p t_fall=100p)
-Abin [clk rst_s en_s spd_s st_s bp_s] [dclk drst den dspd dst dbp] clk_in
-Absg [sgn] [dsgn] sgn_in
-Alg [dclk drst den dspd dst dbp dsgn]
-+ [dxf drl dby dt5 dt4 dt3 dt2 dt1 dt0
-+ dc14 dc13 dc12 dc11 dc10 dc9 dc8 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0] lgc
-Abo [dxf drl dby dt5 dt4 dt3 dt2 dt1 dt0
-+ dc14 dc13 dc12 dc11 dc10 dc9 dc8 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0]
-+ [xf rl by at5 at4 at3 at2 at1 at0
-+ ac14 ac13 ac12 ac11 ac10 ac9 ac8 ac7 ac6 ac5 ac4 ac3 ac2 ac1 ac0] lgc_out
-
-* trim code into the slicer through kit buffers
-Xb5 t5 at5 dvdd 0 sg13g2_buf_1
-Xb4 t4 at4 dvdd 0 sg13g2_buf_1
-Xb3 t3 at3 dvdd 0 sg13g2_buf_1
-Xb2 t2 at2 dvdd 0 sg13g2_buf_1
-Xb1 t1 at1 dvdd 0 sg13g2_buf_1
-Xb0 t0 at0 dvdd 0 sg13g2_buf_1
-
-* search code to voltage, vd = (code - 16384) * 10 uV
-Bvd vd 0 V = 10u*(16384*v(ac14) + 8192*v(ac13) + 4096*v(ac12) + 2048*v(ac11) + 1024*v(ac10)
-+ + 512*v(ac9) + 256*v(ac8) + 128*v(ac7) + 64*v(ac6) + 32*v(ac5) + 16*v(ac4) + 8*v(ac3)
-+ + 4*v(ac2) + 2*v(ac1) + v(ac0))/dvdd - 163.84m
-Btc tcode 0 V = (32*v(at5) + 16*v(at4) + 8*v(at3) + 4*v(at2) + 2*v(at1) + v(at0))/dvdd
-
-.option method=gear reltol=1e-4 rshunt=1e12 cshunt=1e-17
-.control
-set num_threads=1
-save vd tcode xf rl
-let tstop = 6u + (e1 + 38)*50n
-tran 1n $&tstop 0 5n
-
-* a search started at edge k holds its result from edge k + 15
-let starts = vector(3)
-let starts[0] = 5
-let starts[1] = e1 + 4
-let starts[2] = e1 + 21
-let th = vector(3)
-let tc0 = vector(3)
-let tc1 = vector(3)
-let n = 0
-while n < 3
-  let t = 6u + (starts[n] + 15.5)*50n
-  meas tran vdn find v(vd) at=$&t
-  let th[n] = (vdn + 5u)*1000
-  let t = 6u + (starts[n] + 0.5)*50n
-  meas tran tca find v(tcode) at=$&t
-  let tc0[n] = tca
-  let t = 6u + (starts[n] + 15.5)*50n
-  meas tran tcb find v(tcode) at=$&t
-  let tc1[n] = tcb
-  let n = n + 1
-end
-meas tran xflag max v(xf)
-meas tran railed max v(rl)
-
-let fail = 0
-if xflag > 0.5
-  echo "error: unknown sign or code in the logic"
-  let fail = 1
-end
-if railed > 0.5
-  echo "error: a threshold search railed"
-  let fail = 1
-end
-* the code holds through each search, and the bump adds one below 63
-let moved = abs(tc0[0] - 32) + abs(tc1[0] - 32) + abs(tc1[1] - tc0[1]) + abs(tc1[2] - tc0[2])
-let b1 = tc0[2] - tc0[1] - 1
-if tc0[1] > 62.5
-  let b1 = tc0[2] - 63
-end
-let moved = moved + abs(b1)
-if moved > 0.1
-  echo "error: the trim code moved during a search"
-  let fail = 1
-end
-
-if fail < 0.5
-  let residual_34_signed_mv = th[1] - 34
-  let residual_34_mv = abs(residual_34_signed_mv)
-  let held_code_34 = tc0[1]
-  let held_step_34_mv = th[2] - th[1]
-  echo "residual_34_mv = $&residual_34_mv"
-  echo "residual_34_signed_mv = $&residual_34_signed_mv"
-  echo "held_code_34 = $&held_code_34"
-  echo "held_step_34_mv = $&held_step_34_mv"
-end
-rusage time
-.endc
-.end

@@ -140,9 +140,7 @@ mixed-mode bench prints no figure when a sign or code was unknown.
 
 | Bench | Circuit | Sequence | Figures |
 |---|---|---|---|
-| offset | slicer_trim, trim_ref, bias, logic | 6 µs start-up, reset, search at code 32, fast lock (36 cycles) then slow lock (70) on +10 mV DC, hold, search the held threshold, search one code up | before_mv, residual_mv (absolute), residual_signed_mv, held_code, held_step_mv |
-| offsetn | the same | the same on -10 mV DC, one run a corner | residual_neg_mv and its signed value |
-| offset34 | the same | the same on +34 mV DC | residual_34_mv |
+| offset | slicer_trim, trim_ref, bias, logic | 6 µs start-up, reset, search at code 32, fast lock (36 cycles) then slow lock (70, or 132 beyond ±20 mV) on a DC level (parameter level, +10 mV unless a row sets it), hold, search the held threshold, search one code towards the input | before_mv, residual_mv (absolute), residual_signed_mv, held_code, bump_dir, held_step_mv |
 | range | slicer_trim, trim_ref, bias, a second slicer_trim held in reset for the static step | searches at codes 32, 0, 63, 31, 33 and the codes that hold ±34 mV, codes forced through kit buffers | low_mv, high_mv, step_31_32_mv, step_lo_mv, step_hi_mv, centre_step_mv, dc_step_mv, step_ratio, compression |
 | settle | both slicer_trim, trim_ref, bias, logic | 6 µs start-up, reset, push e to code 0 and g to code 63 with ∓100 mV DC, then 20 mV peak sines with +10 and -10 mV offsets, fast mode | e_cycles, g_cycles, push_e_code, push_g_code |
 | wdac | weight_dac, bias, tap load | operating points at the 128 codes, then code 127 with iwp forced to 0.45 V and to avdd | dnl_lsb, inl_lsb, min_step_lsb, full_scale_ua, fs_low_ua, fs_high_ua, compliance_pct |
@@ -161,8 +159,7 @@ The tap bench is the longest single run; signoff runs up to eight runs at once.
 | Bench | Runs in CI | CPU minutes a run | CPU minutes in all |
 |---|---|---|---|
 | offset | 20 seeds × 3 corners | 3.0 | 183 (C) |
-| offsetn | 3 | 3 | 9 |
-| offset34 | 1 | 5 | 5 |
+| offset at -10 mV and ±34 mV | 3 × 3 corners | 3 to 5 | about 35 (estimate from the earlier offsetn and offset34 runs) |
 | range | 3 | 4.4 | 13 (C) |
 | settle | 3 | 13 to 14 | 40 |
 | wdac | 20 seeds × 3 corners | 0.5 to 1.1 | about 45 |
@@ -190,7 +187,7 @@ The design follows NEWTAP architecture, with these changes.
 | Each sign is loaded by a kit buffer in place of the capture flip-flop | the flip-flop's floating internal nodes stopped runs with 'timestep too small' |
 | The logic's thermometer lines drive the weight DAC from the XSPICE bridges (100 ps edges); the trim codes pass through kit buffers | 254 kit buffers would double the devices of the tap bench |
 | The tap sequence has a 60-cycle quadrature lock and an 80-cycle in-phase ramp (plan: 100 and 85) | CPU time; the weight still saturates at both ends |
-| The offset bench locks on +10 mV over the 20 seeds; the -10 mV lock (offsetn) runs once a corner | CPU time: one run of both locks took 460 s |
+| The offset bench locks on +10 mV over the 20 seeds; -10 mV and ±34 mV run once a corner, and -10 mV over 20 seeds at ss_m40C_1v08 is `make offset-sweep` (doc/offset_sweep.md) | CPU time: one run of both locks took 460 s |
 | The tap and settle benches run at ngspice's default reltol; offset and range at 1e-4 | at 1e-3 a threshold moves by about 2 mV, which the offset figures cannot afford but the codes of the loops can |
 | d_cosim's newtap_cosim splits its 274 outputs into ports of at most 32 bits, and decks split bridges into instances of at most 127 nodes | ngspice's Icarus link passes 32 bits a port, and wider bridges crash (doc/failures/cosim_port_width.md) |
 | The analog power at typical is about 227 µW, against the plan's 128 µW | trim_ref takes two 20 µA branches plus its 6 µA divider, and the bias tree's PMOS diode 10 µA |
