@@ -156,6 +156,11 @@ if fail < 0.5
   let code_hi = code[7]
   echo "low_mv = $&low_mv"
   echo "high_mv = $&high_mv"
+  let cover_mv = -low_mv
+  if high_mv < cover_mv
+    let cover_mv = high_mv
+  end
+  echo "cover_mv = $&cover_mv"
   echo "step_31_32_mv = $&step_31_32_mv"
   echo "centre_step_mv = $&centre_step_mv"
   echo "step_lo_mv = $&step_lo_mv"

@@ -34,7 +34,9 @@ means that everything that failed is listed in signoff/pending, which CI prints.
 ## Results
 
 Figures are from the schematic with the kit's estimated wire loads; no layout is drawn yet.
-Runs: **C** is `make test` (`signoff run signoff/newtap.toml`) on a clean clone, stopped after the
+Runs: **S2** is `signoff sim signoff/newtap.toml offset --corner CORNER --at level=±0.034` on the
+offset deck with its level parameter (nominal run; at ss_m40C_1v08 the 20 seeds at -34 mV gave a
+worst residual of 1.575 mV). **C** is `make test` (`signoff run signoff/newtap.toml`) on a clean clone, stopped after the
 offset and range benches had finished; **S** is `signoff sim signoff/newtap.toml BENCH --corner
 CORNER` on the same sources. Mismatch rows give the worst of 20 seeds.
 
@@ -43,9 +45,10 @@ CORNER` on the same sources. Mismatch rows give the worst of 20 seeds.
 | residual_offset (mV, 20 seeds) | ≤ 2.0 | 1.445 | 1.335 | 1.605, seed 3 void | C | pending: one run stops with 'timestep too small' |
 | residual_offset_1mv, stretch | ≤ 1.0 | 1.445 | 1.335 | 1.605 | C | stretch, missed |
 | offset_before_trim (mV, 20 seeds) | reported | -8.3 to 12.9 | -8.3 to 12.8 | -11.9 to 13.3 | C | reported |
-| largest_local_step (mV, 20 seeds), project | ≤ 1.9 | 1.63 | 1.80 | 1.67, seed 3 void | C | pending with residual_offset |
+| largest_local_step (mV, 20 seeds), project | ≤ 1.9 | 1.63 | 1.80 | 1.67, seed 3 void | C | pending with residual_offset; measured one code up, before the bump towards the input |
 | residual_offset_negative (mV), project | ≤ 2.0 | 0.425 | 0.575 | 0.995 | S | met |
-| residual_offset_34mv (mV), project | ≤ 2.0 | | 0.965 | | S | met |
+| residual_offset_34mv (mV), project | ≤ 2.0 | | 0.965 | 0.115 | S, S2 | met |
+| residual_offset_minus_34mv (mV), project | ≤ 2.0 | | 0.405 | 0.165 | S2 | met |
 | trim_range_low (mV) | ≤ -40 | -46.56 | -46.36 | -42.24 | C | met |
 | trim_range_high (mV) | ≥ 40 | 46.68 | 46.44 | 42.88 | C | met |
 | trim_centre_step (mV), project | 1.30 to 1.60 | 1.545 | 1.515 | 1.41 | C | met |
