@@ -48,6 +48,7 @@ CORNER` on the same sources. Mismatch rows give the worst of 20 seeds.
 | largest_local_step (mV, 20 seeds), project | ≤ 1.9 | 1.63 | 1.80 | 1.67, seed 3 void | C | pending with residual_offset; measured one code up, before the bump towards the input |
 | residual_offset_negative (mV), project | ≤ 2.0 | 0.425 | 0.575 | 0.995 | S | met |
 | residual_offset_34mv (mV), project | ≤ 2.0 | | 0.965 | 0.115 | S, S2 | met |
+| -10 mV lock over 20 seeds (`make offset-sweep`, doc/offset_sweep.md) | residual ≤ 2.0, local step ≤ 1.9 | | 1.265, step 1.70 | | sweep | met, recorded outside CI |
 | residual_offset_minus_34mv (mV), project | ≤ 2.0 | | 0.405 | 0.165 | S2 | met |
 | trim_range_low (mV) | ≤ -40 | -46.56 | -46.36 | -42.24 | C | met |
 | trim_range_high (mV) | ≥ 40 | 46.68 | 46.44 | 42.88 | C | met |
