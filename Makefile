@@ -67,3 +67,14 @@ offset-sweep: deps cosim
 	  echo "The corner is the one with the largest local step in the 20-seed runs at +10 mV. signoff sim applies the level to every row of the bench, so each row line below is a -10 mV run, whatever its name; exit status $$status."; \
 	  echo; echo '```'; cat build/offset_sweep.log; echo '```'; } > doc/offset_sweep.md; \
 	exit $$status
+
+# trim reference settling after the supply ramp and itr_a's headroom, three corners, recorded in doc/
+.PHONY: power-up
+power-up: deps
+	@mkdir -p build; status=0; \
+	signoff sim benches/power_up.toml power_up --corner typ_27C_1v20,ss_m40C_1v08,ff_85C_1v32 --out build/power_up > build/power_up.log 2>&1 || status=$$?; \
+	{ echo "# Trim reference after power-up"; echo; \
+	  echo "Written by \`make power-up\`, which runs \`signoff sim benches/power_up.toml power_up --corner typ_27C_1v20,ss_m40C_1v08,ff_85C_1v32\` on the schematic; exit status $$status."; \
+	  echo "settle_us is the last time a probe unit on the trim DAC's reference gate lies 1% away from its current at 60 us, after a 200 ns supply ramp with the clock held high. itr_a_headroom_v is avdd less the itr_a pin, against the bias tree's output limit of about 0.26 V."; \
+	  echo; echo '```'; cat build/power_up.log; echo '```'; } > doc/power_up.md; \
+	exit $$status

@@ -99,7 +99,7 @@ CI runs `.ci/run`, which installs what it uses and calls `make test`.
 | ep, en, gp, gn | input | error and gradient, common mode avdd/2, 10 to 20 mV peak at 1.9 MHz, 1 kΩ source on each side |
 | ibias | input | 10 µA into the IP |
 | clk | input | 20 MHz, 50% duty; the slicers decide at the falling edge, the logic registers on the rising edge |
-| rst_n | input | asynchronous assert, synchronous release |
+| rst_n | input | asynchronous assert, synchronous release; hold it low for at least 7 µs after avdd has ramped, while the trim reference settles |
 | enable | input | 1 adapts, 0 holds every counter |
 | speed | input | 0 fast (one DAC step a cycle), 1 slow (six more low bits, every time constant 64 times longer) |
 | sgn_e, sgn_g | output | sliced signs |
@@ -186,7 +186,7 @@ The design follows NEWTAP architecture, with these changes.
 | The slicer ends its own evaluation and precharges P and Q once decided | a trim unit drain pulled to 0 V took tens of ns to recover (doc/failures/trim_unit_drains.md) |
 | A trim bit is one kit device with m = 2^k | its mismatch draw is that of the bit's summed area, which is what the step budget assumes |
 | trim_ref's ΔV is I·R from itr_b plus a share of avdd from an rppd divider that sets its common mode | the divider's share partly cancels the ±10% rppd spread at ss and ff |
-| The trim reference needs about 6 µs after the supply ramp; every bench holds the clock in reset for 6 µs | the reference gate carries about 10 pF |
+| The trim reference needs up to 6.8 µs after the supply ramp to come within 1% (5.6 / 4.6 / 6.8 µs at typ / ss / ff, `make power-up`, doc/power_up.md), so the port table asks for 7 µs of reset; every bench holds the clock in reset for 6 µs, so at ff_85C_1v32 the first search at code 32 (before_mv, reported only) starts before the last 1% has settled, and the locks end more than 5 µs later | the reference gate carries about 10 pF |
 | Every mirror of the bias tree and the weight DAC is a self-cascode | no cascode bias line is needed, and an output holds to avdd - 0.26 V |
 | Each sign is loaded by a kit buffer in place of the capture flip-flop | the flip-flop's floating internal nodes stopped runs with 'timestep too small' |
 | The logic's thermometer lines drive the weight DAC from the XSPICE bridges (100 ps edges); the trim codes pass through kit buffers | 254 kit buffers would double the devices of the tap bench |
