@@ -72,9 +72,10 @@ offset-sweep: deps cosim
 .PHONY: power-up
 power-up: deps
 	@mkdir -p build; status=0; \
-	signoff sim benches/power_up.toml power_up --corner typ_27C_1v20,ss_m40C_1v08,ff_85C_1v32 --out build/power_up > build/power_up.log 2>&1 || status=$$?; \
-	{ echo "# Trim reference after power-up"; echo; \
-	  echo "Written by \`make power-up\`, which runs \`signoff sim benches/power_up.toml power_up --corner typ_27C_1v20,ss_m40C_1v08,ff_85C_1v32\` on the schematic; exit status $$status."; \
+	signoff sim benches/power_up.toml power_up pq_low --corner typ_27C_1v20,ss_m40C_1v08,ff_85C_1v32 --out build/power_up > build/power_up.log 2>&1 || status=$$?; \
+	{ echo "# Trim reference after power-up, and the lowest P and Q"; echo; \
+	  echo "Written by \`make power-up\`, which runs \`signoff sim benches/power_up.toml power_up pq_low --corner typ_27C_1v20,ss_m40C_1v08,ff_85C_1v32\` on the schematic; exit status $$status."; \
 	  echo "settle_us is the last time a probe unit on the trim DAC's reference gate lies 1% away from its current at 60 us, after a 200 ns supply ramp with the clock held high. itr_a_headroom_v is avdd less the itr_a pin, against the bias tree's output limit of about 0.26 V."; \
+	  echo "pq_low clocks a slicer at code 63 (hi) and one at code 0 (lo) with the input at 0: the lowest P and Q and trim cascode drain-source voltages over 10 cycles, and in the evaluation from the falling edge at 7.475 us the times (ns after the edge) of the decision (done) and of the lowest point, with both voltages at done."; \
 	  echo; echo '```'; cat build/power_up.log; echo '```'; } > doc/power_up.md; \
 	exit $$status

@@ -19,3 +19,26 @@ the 0.6 V fall of P and Q against its value at balance in reset.
 
 Open. The range and the residual offset at ss still meet their rows (+-46.4 mV; 0.97 mV after a lock
 on +34 mV).
+
+## Lowest P and Q in evaluation
+
+`make power-up` (doc/power_up.md) clocks one slicer at code 63 and one at code 0 with the input at 0
+and prints P and Q and the drain-source voltage of each trim cascode through the evaluation. At
+ss_m40C_1v08 the latch stage decides (done rises) 0.90 ns after the falling edge, with the loaded
+side at 0.41 to 0.44 V and its cascode at 0.13 to 0.16 V, still saturated. P and Q then go on
+falling for about 0.13 ns before the precharge catches them, down to 0.27 to 0.29 V, and the loaded
+side's cascode drops to 1 to 15 mV, out of saturation. At typical the same points are 0.42 V and
+0.20 V, and at ff 0.54 V and 0.34 V, so only ss pulls the unit drains down once a cycle.
+
+| Corner | done (ns) | loaded side at done (V) | its cascode Vds at done (V) | lowest loaded side (V) | lowest cascode Vds (V) |
+|---|---|---|---|---|---|
+| typ_27C_1v20 | 0.81 to 0.83 | 0.54 to 0.56 | 0.32 to 0.34 | 0.42 to 0.45 | 0.20 to 0.23 |
+| ss_m40C_1v08 | 0.90 to 0.92 | 0.41 to 0.44 | 0.13 to 0.16 | 0.27 to 0.29 | 0.001 to 0.015 |
+| ff_85C_1v32 | 0.79 to 0.81 | 0.63 to 0.65 | 0.46 to 0.48 | 0.54 to 0.57 | 0.34 to 0.37 |
+
+This makes the unit drains at ss the lead candidate: a drain pulled towards 0 V recovers over tens
+of ns through the triode capacitance of the long units (doc/failures/trim_unit_drains.md), which
+is the length of the reset phase, so the next evaluation may start with a trim current that
+differs from the static one. The run that separates it from the latch's later decision repeats the
+range bench at ss with the precharge of P and Q moved earlier by the latch delay, and compares the
+clocked step.
