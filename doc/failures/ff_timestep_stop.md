@@ -32,3 +32,8 @@ current or charge in the latch stage (XMlp1/2, XMln1/2, XMhp/hq, XMlt) near xp, 
 next run steps the deck from 14.22575 µs and prints those devices' currents and charges. No
 tolerance, step limit or added capacitor is taken as the fix, so residual_offset and
 largest_local_step stay on the pending list at ff_85C_1v32.
+
+The same stop, at the minimum step with no recorded cause and at a falling clock edge (7.975 µs),
+appeared in the range bench at ss_m40C_1v08 when the gpq pull-down XMg4 of the slicer was widened
+from 1 to 3 µm in a copy (doc/failures/slicer_ss_step.md), so it is not bound to ff or to the
+offset bench: the precharge chain done, gpq and the reset devices is where the next run looks.

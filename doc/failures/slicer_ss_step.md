@@ -42,3 +42,19 @@ is the length of the reset phase, so the next evaluation may start with a trim c
 differs from the static one. The run that separates it from the latch's later decision repeats the
 range bench at ss with the precharge of P and Q moved earlier by the latch delay, and compares the
 clocked step.
+
+## Attempts on the precharge after the decision
+
+Each is the range bench at ss_m40C_1v08 (`signoff sim signoff/newtap.toml range --corner
+ss_m40C_1v08`) on a copy of the project with one change in spice/slicer.sp, beside the same run on
+the committed slicer. Neither change is in the design.
+
+| Slicer | step_ratio | compression | centre / static step (mV) | lowest loaded side at ss (V) |
+|---|---|---|---|---|
+| committed | 1.0748 | 1.0561 | 1.515 / 1.4096 | 0.270 / 0.287 |
+| P and Q reset devices XMrp, XMrq 2 µm wide (from 1 µm) | 1.0785 | 1.0526 | 1.520 / 1.4093 | 0.276 / 0.293 |
+| gpq pull-down XMg4 3 µm wide (from 1 µm) | none: 'timestep too small' at 7.975 µs, a falling clock edge | | | 0.261 / 0.276 |
+
+A stronger precharge neither stops the fall after the decision nor moves the ratio, so the
+precharge is not the lever. The next run holds the trim cascodes' drains with a clamp in a copy and
+compares the clocked step, to tell the unit drains from the latch's later decision.
