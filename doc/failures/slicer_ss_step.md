@@ -58,3 +58,8 @@ the committed slicer. Neither change is in the design.
 A stronger precharge neither stops the fall after the decision nor moves the ratio, so the
 precharge is not the lever. The next run holds the trim cascodes' drains with a clamp in a copy and
 compares the clocked step, to tell the unit drains from the latch's later decision.
+
+A wider cascode diode (XMcd 16 and 32 µm, from 8 µm) lowers the cascode sources at ss only from
+0.292 to 0.277 and 0.262 V, since that diode already runs in weak inversion there, and the loaded
+cascode still falls to 9 to 34 mV (`signoff sim benches/power_up.toml pq_low --corner
+ss_m40C_1v08,ff_85C_1v32` on copies), so the range bench was not run on it.
