@@ -34,22 +34,22 @@ means that everything that failed is listed in signoff/pending, which CI prints.
 ## Results
 
 Figures are from the schematic with the kit's estimated wire loads; no layout is drawn yet.
-Runs: **S2** is `signoff sim signoff/newtap.toml offset --corner CORNER --at level=±0.034` on the
-offset deck with its level parameter (nominal run; at ss_m40C_1v08 the 20 seeds at -34 mV gave a
-worst residual of 1.575 mV). **C** is `make test` (`signoff run signoff/newtap.toml`) on a clean clone, stopped after the
-offset and range benches had finished; **S** is `signoff sim signoff/newtap.toml BENCH --corner
-CORNER` on the same sources. Mismatch rows give the worst of 20 seeds.
+Runs: **C2** is `make test` (`.ci/run`) on a clean clone of these sources, run to the end
+(SIGNOFF OPEN, exit 0, 55 minutes). **C** and **S** are the earlier clean-clone and `signoff sim`
+runs on the first cut, whose figures C2 repeats where the bench did not change. **S2** is
+`signoff sim signoff/newtap.toml offset --corner ss_m40C_1v08 --at level=-0.034`, whose 20 seeds
+gave a worst residual of 1.575 mV. Mismatch rows give the worst of 20 seeds.
 
 | Row | Limit | typ_27C_1v20 | ss_m40C_1v08 | ff_85C_1v32 | Run | Status |
 |---|---|---|---|---|---|---|
-| residual_offset (mV, 20 seeds) | ≤ 2.0 | 1.445 | 1.335 | 1.605, seed 3 void | C | pending: one run stops with 'timestep too small' |
+| residual_offset (mV, 20 seeds) | ≤ 2.0 | 1.445 | 1.335 | 1.605, seed 3 void | C2 | pending: one run stops with 'timestep too small' |
 | residual_offset_1mv, stretch | ≤ 1.0 | 1.445 | 1.335 | 1.605 | C | stretch, missed |
 | offset_before_trim (mV, 20 seeds) | reported | -8.3 to 12.9 | -8.3 to 12.8 | -11.9 to 13.3 | C | reported |
-| largest_local_step (mV, 20 seeds), project | ≤ 1.9 | 1.63 | 1.80 | 1.67, seed 3 void | C | pending with residual_offset; measured one code up, before the bump towards the input |
-| residual_offset_negative (mV), project | ≤ 2.0 | 0.425 | 0.575 | 0.995 | S | met |
-| residual_offset_34mv (mV), project | ≤ 2.0 | | 0.965 | 0.115 | S, S2 | met |
+| largest_local_step (mV, 20 seeds), project | ≤ 1.9 | 1.63 | 1.80 | 1.67, seed 3 void | C2 | pending with residual_offset; step from the held code towards the input |
+| residual_offset_negative (mV), project | ≤ 2.0 | 0.425 | 0.575 | 0.995 | C2 | met |
+| residual_offset_34mv (mV), project | ≤ 2.0 | 0.645 | 0.965 | 0.115 | C2 | met |
 | -10 mV lock over 20 seeds (`make offset-sweep`, doc/offset_sweep.md) | residual ≤ 2.0, local step ≤ 1.9 | | 1.265, step 1.70 | | sweep | met, recorded outside CI |
-| residual_offset_minus_34mv (mV), project | ≤ 2.0 | | 0.405 | 0.165 | S2 | met |
+| residual_offset_minus_34mv (mV), project | ≤ 2.0 | 0.755 | 0.405, 1.575 over 20 seeds (S2) | 0.165 | C2, S2 | met |
 | trim_range_low (mV) | ≤ -40 | -46.56 | -46.36 | -42.24 | C | met |
 | trim_range_high (mV) | ≥ 40 | 46.68 | 46.44 | 42.88 | C | met |
 | trim_centre_step (mV), project | 1.30 to 1.60 | 1.545 | 1.515 | 1.41 | C | met |
@@ -160,19 +160,19 @@ sample the recorded codes once a cycle; the DAC linearity from scripts/wdac_line
 ngspice's analysis time, one thread a run, on this 8-core machine with other runs beside it.
 The tap bench is the longest single run; signoff runs up to eight runs at once.
 
-| Bench | Runs in CI | CPU minutes a run | CPU minutes in all |
-|---|---|---|---|
-| offset | 20 seeds × 3 corners | 3.0 | 183 (C) |
-| offset at -10 mV and ±34 mV | 3 × 3 corners | 3 to 5 | about 35 (estimate from the earlier offsetn and offset34 runs) |
-| range | 3 | 4.4 | 13 (C) |
-| settle | 3 | 13 to 14 | 40 |
-| wdac | 20 seeds × 3 corners | 0.5 to 1.1 | about 45 |
-| tap | 3 | 24 to 25 (11 for the voided ff run) | about 60 |
-| all | | | about 365, so about 50 to 60 minutes of CI on 8 cores |
+| Bench | Runs in CI | CPU minutes in all (C2) |
+|---|---|---|
+| offset | 20 seeds × 3 corners at +10 mV, and -10, +34, -34 mV once a corner | 192.6 for 69 runs |
+| range | 3 | 11.0 |
+| settle | 3 | 31.2 |
+| tap | 3 | 47.5 |
+| wdac | 20 seeds × 3 corners | 44.9 for 63 runs |
+| all | 141 | 327.2, 55 minutes of CI on 8 cores |
 
-This is over the 30-minute aim and inside CI's 120 minutes. The offset bench takes half of it:
-its slicer needs about 240 time points a cycle at reltol 1e-4, and 20 seeds at three corners
-are locked. `make test` prints the table of every bench after each run
+The specification's 30-minute aim is missed: CI took 55 minutes in run C2, inside CI's 120
+minutes, with a few other single-core runs on the machine during its first half hour. The offset
+bench takes over half of it: its slicer needs about 240 time points a cycle at reltol 1e-4, and
+20 seeds at three corners are locked. `make test` prints the table of every bench after each run
 (scripts/bench_minutes.py).
 
 ## Departures from the plan
