@@ -126,7 +126,7 @@ still on the pending list (signoff/pending).
      - eats the step window
      - Not mended yet. `make power-up` shows that at ss only, P and Q fall to 0.27 V after the
        decision and the loaded trim cascode leaves saturation (doc/failures/slicer_ss_step.md),
-       the lead candidate.
+       the first candidate.
      - range bench step_ratio at every corner; misses at ss_m40C_1v08 (on the pending list)
    * - DR17
      - The 20-seed lock ran on +10 mV only, so the lower half of the array was never held over

@@ -36,7 +36,7 @@ side's cascode drops to 1 to 15 mV, out of saturation. At typical the same point
 | ss_m40C_1v08 | 0.90 to 0.92 | 0.41 to 0.44 | 0.13 to 0.16 | 0.27 to 0.29 | 0.001 to 0.015 |
 | ff_85C_1v32 | 0.79 to 0.81 | 0.63 to 0.65 | 0.46 to 0.48 | 0.54 to 0.57 | 0.34 to 0.37 |
 
-This makes the unit drains at ss the lead candidate: a drain pulled towards 0 V recovers over tens
+This makes the unit drains at ss the first candidate: a drain pulled towards 0 V recovers over tens
 of ns through the triode capacitance of the long units (doc/failures/trim_unit_drains.md), which
 is the length of the reset phase, so the next evaluation may start with a trim current that
 differs from the static one. The run that separates it from the latch's later decision repeats the
