@@ -34,8 +34,9 @@ means that everything that failed is listed in signoff/pending, which CI prints.
 ## Results
 
 Figures are from the schematic with the kit's estimated wire loads; no layout is drawn yet.
-Runs: **C2** is `make test` (`.ci/run`) on a clean clone of these sources, run to the end
-(SIGNOFF OPEN, exit 0, 55 minutes). **C** and **S** are the earlier clean-clone and `signoff sim`
+Runs: **C2** is `.ci/run` (`make test`) on a clean clone, run to the end (SIGNOFF OPEN, exit 0,
+55 minutes), of the sources as they were before the `make power-up` benches and these notes were
+added, which change no bench that CI runs. **C** and **S** are the earlier clean-clone and `signoff sim`
 runs on the first cut, whose figures C2 repeats where the bench did not change. **S2** is
 `signoff sim signoff/newtap.toml offset --corner ss_m40C_1v08 --at level=-0.034`, whose 20 seeds
 gave a worst residual of 1.575 mV. Mismatch rows give the worst of 20 seeds.
