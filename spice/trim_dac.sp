@@ -1,16 +1,21 @@
 * NEWTAP 6-bit trim DAC, unit sinks steered to P or Q
+.include trim_units.sp
+
 .subckt trim_dac p q t5 t4 t3 t2 t1 t0 itrim avdd avss
 
-* unit: 0.5/40 (20 um2) at about 90 nA, gm/Id 10 to 12 /V, so sigma(Iu) is near 0.9%.
-* A bit of 2^k units is one device with m = 2^k: its mismatch draw is that of the summed area.
+* unit: four 1/10 devices in series (40 um2) at about 90 nA, sigma(Iu) about 0.8% with every
+* kit term; a bit of 2^k units is 2^k separate stacks, so no two units share a draw.
 
 * reference, 16 units under a cascode diode
 * The cascode diode is 8 times wider than a cascode, so the cascode sources sit about 0.1 V below
-* the reference gate: high enough to keep the units saturated at ff, where the reference gate is
-* at 0.32 V, and low enough that the cascodes stay saturated until P and Q fall to about 0.4 V,
-* below the point where the latch stage decides. P and Q then see only the cascode drains.
+* the reference gate: high enough to keep the units saturated at ff, and low enough that the
+* cascodes stay saturated until P and Q fall to about 0.4 V, below the point where the latch
+* stage decides. P and Q then see only the cascode drains.
 XMcd itrim itrim nref avss sg13_lv_nmos w=8u l=0.5u ng=2
-XMref nref nref avss avss sg13_lv_nmos w=0.5u l=40u m=16
+
+* unit array: the 16 reference units, a keeper unit under each cascode and the 63 binary units,
+* every unit its own stack of four 1/10 devices (trim_units.sp)
+Xunits nref tp tq b5 b4 b3 b2 b1 b0 avss trim_units
 
 * cascode gates held to the reference
 * P and Q falling pull the cascode gates down through their overlap, which moved the cascode sources
@@ -23,16 +28,6 @@ XCc itrim nref cap_cmim w=14u l=14u
 * float, and adds the same current to P and Q.
 XMcp p itrim tp avss sg13_lv_nmos w=1u l=0.5u
 XMcq q itrim tq avss sg13_lv_nmos w=1u l=0.5u
-XMkp tp nref avss avss sg13_lv_nmos w=0.5u l=40u m=1
-XMkq tq nref avss avss sg13_lv_nmos w=0.5u l=40u m=1
-
-* binary units
-XMu5 b5 nref avss avss sg13_lv_nmos w=0.5u l=40u m=32
-XMu4 b4 nref avss avss sg13_lv_nmos w=0.5u l=40u m=16
-XMu3 b3 nref avss avss sg13_lv_nmos w=0.5u l=40u m=8
-XMu2 b2 nref avss avss sg13_lv_nmos w=0.5u l=40u m=4
-XMu1 b1 nref avss avss sg13_lv_nmos w=0.5u l=40u m=2
-XMu0 b0 nref avss avss sg13_lv_nmos w=0.5u l=40u m=1
 
 * steering, a high bit sends its units to Q and raises the threshold
 XMsq5 tq t5 b5 avss sg13_lv_nmos w=0.5u l=0.13u
