@@ -2,7 +2,7 @@ NEWTAP bias tree, output currents into NMOS diode loads
 .include ../spice/bias.sp
 
 Vdd avdd 0 {vdd}
-Ibias avdd ibias 10u
+.include ibias.sp
 Xbias ibias itail_e itail_g itr_a itr_b iref_w avdd 0 bias
 
 * loads: NMOS diodes near 0.55 V, with ammeters

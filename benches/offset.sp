@@ -20,7 +20,7 @@ NEWTAP offset loop, residual slicer offset after a lock on a DC level
 * supplies, ramped
 Vdd avdd 0 dc {vdd} pwl(0 0 200n {vdd})
 Vdvdd dvdd 0 dc {dvdd} pwl(0 0 200n {dvdd})
-Iref avdd ibias 10u
+.include ibias.sp
 
 * clock: held in reset until tclk, rising edge k at tclk + k*50 ns
 Vck ckb 0 dc 0 pulse(0 {dvdd} {tclk-25n} 100p 100p 24.9n 50n)

@@ -10,7 +10,7 @@ NEWTAP power-up, trim reference settling after the supply ramp
 * supplies, ramped
 Vdd avdd 0 dc {vdd} pwl(0 0 200n {vdd})
 Vdvdd dvdd 0 dc {dvdd} pwl(0 0 200n {dvdd})
-Iref avdd ibias 10u
+.include ibias.sp
 
 * clock held high: both slicers in reset
 Xckinv clk 0 dvdd 0 sg13g2_inv_1

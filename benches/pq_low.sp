@@ -11,7 +11,7 @@ NEWTAP slicer, lowest P and Q in evaluation against the trim cascodes
 * supplies, ramped
 Vdd avdd 0 dc {vdd} pwl(0 0 200n {vdd})
 Vdvdd dvdd 0 dc {dvdd} pwl(0 0 200n {dvdd})
-Iref avdd ibias 10u
+.include ibias.sp
 
 * clock: held in reset until 7 us
 Vck ckb 0 dc 0 pulse(0 {dvdd} {7u-25n} 100p 100p 24.9n 50n)

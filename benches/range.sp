@@ -13,7 +13,8 @@ NEWTAP trim range, slicer threshold at the end and centre codes
 * supplies, ramped
 Vdd avdd 0 dc {vdd} pwl(0 0 200n {vdd})
 Vdvdd dvdd 0 dc {dvdd} pwl(0 0 200n {dvdd})
-Iref avdd ibias 10u
+.include ibias.sp
+.csparam rsh_kit = {rsh_rppd}
 
 * clock: held in reset until tclk, then 20 MHz with 100 ps edges through a kit inverter
 Vck ckb 0 dc 0 pulse(0 {dvdd} {tclk-25n} 100p 100p 24.9n 50n)
@@ -95,7 +96,7 @@ Btc tcode 0 V = (32*v(at5) + 16*v(at4) + 8*v(at3) + 4*v(at2) + 2*v(at1) + v(at0)
 .option method=gear reltol=1e-4 rshunt=1e12 cshunt=1e-17
 .control
 set num_threads=1
-save vd tcode xf rl pq vdm
+save vd tcode xf rl pq vdm nrs i(vbgm)
 tran 1n 13.8u 0 5n
 
 * each result holds through cycles 15 and 16 of its search
@@ -112,6 +113,14 @@ while n < 9
 end
 meas tran xflag max v(xf)
 meas tran railed max v(rl)
+
+* the rppd sheet resistance simulated, and ibias, at the end of the run
+let rsh_sim = -1
+let ibias_ua = -1
+meas tran vrs find v(nrs) at=13.7u
+meas tran ibg find i(vbgm) at=13.7u
+let rsh_sim = (vrs/10u - 70)/100
+let ibias_ua = ibg*1e6
 
 * static step: the second slicer's input where P and Q balance
 let v31 = 1
@@ -171,6 +180,10 @@ if fail < 0.5
   echo "code_lo = $&code_lo"
   echo "code_hi = $&code_hi"
 end
+echo "rsh_kit = $&rsh_kit"
+echo "rsh_sim = $&rsh_sim"
+echo "ibias_ua = $&ibias_ua"
+
 rusage time
 .endc
 .end

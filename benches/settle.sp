@@ -12,7 +12,7 @@ NEWTAP offset loops, fast-mode settling from the farthest codes
 * supplies, ramped
 Vdd avdd 0 PWL(0 0 200n {vdd})
 Vdvdd dvdd 0 PWL(0 0 200n {dvdd})
-Iref avdd ibias 10u
+.include ibias.sp
 
 * clock: 100 ps edges through a kit inverter, held high (slicers in reset) until tclk, then
 * rising edges at tclk + k*50 ns

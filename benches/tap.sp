@@ -11,7 +11,7 @@ NEWTAP whole circuit, adaptation ramps in fast mode
 * supplies, ramped; the tap load and ibias hang on avdd, so their current counts
 Vdd avdd 0 PWL(0 0 200n {vdd})
 Vdvdd dvdd 0 PWL(0 0 200n {dvdd})
-Iref avdd ibias 10u
+.include ibias.sp
 
 * clock: 100 ps edges through a kit inverter, held high (slicers in reset) until tclk, then
 * rising edges at tclk + k*50 ns

@@ -5,7 +5,7 @@ NEWTAP weight DAC, DC at the 128 codes into the tap load, and output compliance
 
 Vdd avdd 0 {vdd}
 Vdvdd dvdd 0 {dvdd}
-Ibias avdd ibias 10u
+.include ibias.sp
 Xbias ibias itail_e itail_g itr_a itr_b iref avdd 0 bias
 
 * other bias outputs into their NMOS diode loads

@@ -13,17 +13,21 @@ XMt ct nt avss avss sg13_lv_nmos w=40u l=2u ng=4
 XMts cs avdd ct avss sg13_lv_nmos w=4u l=0.13u
 
 * replica pair, the slicer's 5/2 devices at 10 uA each
-* 1.7 mV sigma over a 65 mV dV is 2.7%.
+* 1.7 mV sigma over a 63 mV dV is 2.7%.
 XM1 y itr_b cs avss sg13_lv_nmos w=5u l=2u ng=1
 XM2 z gb cs avss sg13_lv_nmos w=5u l=2u ng=1
 
 * gate voltages
-* itr_b flows through rdv into a cascoded copy of the tail current at gb. The rppd
-* divider holds the common mode at avdd/2 and takes up the difference between the two
-* currents. Its own 6 uA through rdv adds a quarter of dV in proportion to avdd, which
-* offsets the rppd spread that sets the rest of dV at the ss and ff corners.
-XRt avdd itr_b avss rppd w=0.5u l=192u b=0
-XRdv itr_b gb avss rppd w=2u l=19.5u b=0
+* dV = I(itr_b) * Rdv: itr_b carries the bias tree's 20 uA copy of ibias through rdv alone into gb,
+* where a cascoded copy of the tail current takes it out again. ibias is a V/R current of the rppd
+* type, so dV is a bench voltage times Rdv over the bias generator's rppd: the sheet resistance and
+* its temperature coefficient cancel, and no share of avdd enters dV.
+* 63 mV: 20 uA into 12.0 squares (3.16 kohm with its two heads at typical), for a clocked centre
+* step of about 1.5 mV, the middle of the window that the range and the residual offset allow.
+XRdv itr_b gb avss rppd w=2u l=24.1u b=0
+* common mode: the divider holds gb at avdd/2 and takes only the difference of the two 20 uA
+* copies (a few percent), so it moves the pair's common mode and never dV.
+XRt avdd gb avss rppd w=0.5u l=192u b=0
 XRb gb avss avss rppd w=0.5u l=192u b=0
 XMsk ks nt avss avss sg13_lv_nmos w=40u l=2u ng=4
 XMsc gb itr_a ks avss sg13_lv_nmos w=40u l=0.5u ng=4

@@ -98,7 +98,7 @@ CI runs `.ci/run`, which installs what it uses and calls `make test`.
 | avdd, avss | supply | analog, 1.08 to 1.32 V |
 | dvdd, dvss | supply | logic, equal to avdd |
 | ep, en, gp, gn | input | error and gradient, common mode avdd/2, 10 to 20 mV peak at 1.9 MHz, 1 kΩ source on each side |
-| ibias | input | 10 µA into the IP |
+| ibias | input | 10 µA into the IP at typical, a V/R current of the rppd type: the SoC's bias generator puts its reference voltage across an rppd resistor, so ibias follows the rppd sheet resistance (about ±10% over the resistor corners) and its temperature coefficient; the trim step depends on that |
 | clk | input | 20 MHz, 50% duty; the slicers decide at the falling edge, the logic registers on the rising edge |
 | rst_n | input | asynchronous assert, synchronous release; hold it low for at least 7 µs after avdd has ramped, while the trim reference settles |
 | enable | input | 1 adapts, 0 holds every counter |
@@ -119,9 +119,20 @@ The slicer is a double-tail StrongARM: an NMOS input pair of long devices in mod
 inversion with a 20 µA tail source that stays biased through the clock phase, and a separate
 clocked latch stage driven by the pair's drains P and Q, with a NAND SR latch behind it. The
 trim DAC sinks binary-weighted unit currents from P or Q, so its sum is constant and the
-decision time does not depend on the code. trim_ref sets the unit current from a replica pair
-at the slicer's current density with a fixed ΔV = I·R from an rppd resistor across its gates,
-so the step in volts follows ΔV rather than the pair's gm. The bias tree mirrors ibias into
+decision time does not depend on the code. Its unit is four 1.5/10 devices in series at about
+90 nA, σ(Iu) 0.91% at ss and -40 C with every term of the kit's mismatch model; each bit is one
+stack 2^k units wide, which draws as 2^k separate units would within 1% of σ
+(doc/failures/trim_unit_instances.md). trim_ref sets the unit current from a replica pair
+at the slicer's current density with ΔV = I·R across its gates, a 20 µA copy of ibias through
+an rppd resistor, so the step in volts follows ΔV rather than the pair's gm. Since ibias is a
+V/R current of the rppd type, ΔV is the bias generator's reference voltage times a ratio of two
+rppd resistors: the sheet resistance, its temperature coefficient and avdd all drop out, and
+the step holds within the window that the range and the residual offset allow (about 1.33 to
+1.60 mV). A constant ibias would not do: the step would follow the sheet resistance, 234 to
+286 Ω/sq over the resistor corners (±10%), wider than that window on its own. The tails and
+the weight DAC's full scale follow ibias too, by the same ±10%; full scale is specified at
+typical, with 10 µA. Every bench makes ibias the same way, from 0.2592 V across a kit rppd of
+100 squares (benches/ibias.sp), and the range bench prints the sheet resistance it simulated. The bias tree mirrors ibias into
 self-cascoded PMOS sources, one current for each block, and no bias voltage leaves it. The
 weight DAC has 127 unary cascoded sinks of 157.5 nA, each its own instance, steered to iwp or
 iwn by the thermometer code; the netlist is typed out by scripts/weight_dac.py around a
