@@ -22,8 +22,9 @@ XMd5 doneb clkb avdd avdd sg13_lv_pmos w=0.5u l=0.13u
 XMd6 doneb done avdd avdd sg13_lv_pmos w=0.5u l=0.13u
 XMd7 doneb clkb nd2 avss sg13_lv_nmos w=0.5u l=0.13u
 XMd8 nd2 done avss avss sg13_lv_nmos w=0.5u l=0.13u
-XMg1 ng1 clk avdd avdd sg13_lv_pmos w=2u l=0.13u
-XMg2 gpq done ng1 avdd sg13_lv_pmos w=2u l=0.13u
+* done on top: ng1 sits at avdd through reset; with clk on top it floated near 0.2 to 0.4 V
+XMg2 ng1 done avdd avdd sg13_lv_pmos w=2u l=0.13u
+XMg1 gpq clk ng1 avdd sg13_lv_pmos w=2u l=0.13u
 XMg3 gpq clk avss avss sg13_lv_nmos w=1u l=0.13u
 XMg4 gpq done avss avss sg13_lv_nmos w=1u l=0.13u
 XMg5 gtl gpq avss avss sg13_lv_nmos w=0.5u l=0.13u
@@ -58,12 +59,16 @@ XMeq p gpq q avdd sg13_lv_pmos w=1u l=0.13u
 * trim sinks still carry their static currents. A StrongARM latch at a 20 uA tail decides
 * only near P = 0.3 V, where neither does.
 XMlt tl gtl avdd avdd sg13_lv_pmos w=2u l=0.13u
+* holds the latch tail at 0 V while the latch is off; left open it floated at 0.2 to 0.4 V
+XMlz tl gtl avss avss sg13_lv_nmos w=0.3u l=0.13u
 XMlp1 xp xq tl avdd sg13_lv_pmos w=1u l=0.13u
 XMlp2 xq xp tl avdd sg13_lv_pmos w=1u l=0.13u
 XMln1 xp xq avss avss sg13_lv_nmos w=0.5u l=0.13u
 XMln2 xq xp avss avss sg13_lv_nmos w=0.5u l=0.13u
-XMhp xp p avss avss sg13_lv_nmos w=1u l=0.13u
-XMhq xq q avss avss sg13_lv_nmos w=1u l=0.13u
+* 0.5 um (from 1 um) lets the latch trip at a higher P and Q, before the trim cascodes leave
+* saturation: near the threshold the latch decides 2 to 3 ns after the edge at ss
+XMhp xp p avss avss sg13_lv_nmos w=0.5u l=0.13u
+XMhq xq q avss avss sg13_lv_nmos w=0.5u l=0.13u
 
 * NAND SR latch, holds the sign through reset
 XMip xpb xp avss avss sg13_lv_nmos w=0.5u l=0.13u
