@@ -98,14 +98,26 @@ still on the pending list (signoff/pending).
        resistors gives -39.52 / +40.16 mV, fast and cold at 1.32 V with wcs resistors a 1.75 mV
        centre step.
      - blocks trim_range rows at the crossings
-     - Planned: ibias specified as a V/R current of the rppd type, and ΔV as ibias times an rppd
-       resistor times a ratio, with no share of avdd. Not built yet.
-     - crossing rows of the range bench; not yet (on the pending list)
+     - ibias is specified as a V/R current of the rppd type, and every bench makes it from
+       0.2592 V across a kit rppd of 100 squares. trim_ref's ΔV is a 20 µA copy of ibias through an
+       rppd resistor alone (63 mV); the divider that sets the common mode no longer feeds it, so
+       the sheet resistance, its temperature coefficient and avdd drop out. The cascode diode of
+       the trim reference is as wide as a cascode, so the units keep their drain voltage at ff and
+       85 C (doc/failures/trim_unit_headroom.md). The range bench prints the sheet resistance it
+       simulated (rsh_sim) and ibias.
+     - range bench at the three corners and as crossing rows: ff at 1.08 V; ss with
+       rsh_rppd = 234; ff at -40 C with rsh_rppd = 286, with rows on rsh_sim that show the
+       parameter arrived; covered. The review of the new trim_ref by a second reviewer is not done
+       yet (pending list).
    * - DR13
      - Trim units written with m share one width draw, and the unit σ is about 1.25%.
      - blocks residual_offset over mismatch
-     - Planned: every unit its own instance, σu ≤ 1% with the width term. Not built yet.
-     - offset bench over 20 seeds, DR3 seed sweep; not yet (on the pending list)
+     - The unit is four 1.5/10 devices in series, inside the model's length range: σ(Iu) 0.91% at
+       ss and -40 C, 0.75% typical, 0.64% ff, with every kit term (180 separate units a corner).
+       Each group of n units is one stack n units wide, which draws as n separate units would
+       within 1% of σ; 81 separate stacks made the slicer benches too slow for CI
+       (doc/failures/trim_unit_instances.md). Every unit its own instance stays on the pending list.
+     - offset bench over 20 seeds at every corner; DR3 seed sweep not yet (pending list)
    * - DR14
      - The bench bumped the held code up, so holding the upper code of a toggle measured the
        step above it and never the step that bounds the residual.
