@@ -37,7 +37,10 @@ Figures are from the schematic with the kit's estimated wire loads; no layout is
 Runs: **C2** is `.ci/run` (`make test`) on a clean clone, run to the end (SIGNOFF OPEN, exit 0,
 55 minutes), of the sources as they were before the `make power-up` benches and these notes were
 added, which change no bench that CI runs. **C** and **S** are the earlier clean-clone and `signoff sim`
-runs on the first cut, whose figures C2 repeats where the bench did not change. **S2** is
+runs on the first cut, whose figures C2 repeats where the bench did not change. **R** is
+`signoff sim signoff/newtap.toml range --corner NAME` at each corner on the present netlists (trim units
+as separate stacks, latch inputs 0.5 um, latch tail and ng1 held through reset); the other rows were
+not rerun on them. **S2** is
 `signoff sim signoff/newtap.toml offset --corner ss_m40C_1v08 --at level=-0.034`, whose 20 seeds
 gave a worst residual of 1.575 mV. Mismatch rows give the worst of 20 seeds.
 
@@ -51,11 +54,11 @@ gave a worst residual of 1.575 mV. Mismatch rows give the worst of 20 seeds.
 | residual_offset_34mv (mV), project | ≤ 2.0 | 0.645 | 0.965 | 0.115 | C2 | met |
 | -10 mV lock over 20 seeds (`make offset-sweep`, doc/offset_sweep.md) | residual ≤ 2.0, local step ≤ 1.9 | | 1.265, step 1.70 | | sweep | met, recorded outside CI |
 | residual_offset_minus_34mv (mV), project | ≤ 2.0 | 0.755 | 0.405, 1.575 over 20 seeds (S2) | 0.165 | C2, S2 | met |
-| trim_range_low (mV) | ≤ -40 | -46.56 | -46.36 | -42.24 | C | met |
-| trim_range_high (mV) | ≥ 40 | 46.68 | 46.44 | 42.88 | C | met |
-| trim_centre_step (mV), project | 1.30 to 1.60 | 1.545 | 1.515 | 1.41 | C | met |
-| trim_step_against_reference, project | 0.95 to 1.05 | 1.037 | 1.075 | 1.012 | C | **missed at ss**, pending |
-| trim_step_compression, project | ≤ 1.05 | 0.939 | 1.056 | 0.936 | C | **missed at ss**, pending |
+| trim_range_low (mV) | ≤ -40 | -46.88 | -46.24 | -40.80 | R | met; 0.8 mV margin at ff |
+| trim_range_high (mV) | ≥ 40 | 47.20 | 46.92 | 41.60 | R | met |
+| trim_centre_step (mV), project | 1.30 to 1.60 | 1.515 | 1.495 | 1.37 | R | met |
+| trim_step_against_reference, project | 0.95 to 1.05 | 1.013 | 1.040 | 1.041 | R | met at the three corners; crossings not run |
+| trim_step_compression, project | ≤ 1.05 | 1.003 | 0.990 | 0.978 | R | met |
 | settle_e (cycles) | ≤ 200 | 56 | 56 | 56 | S | met |
 | settle_g (cycles) | ≤ 200 | 71 | 73 | 73 | S | met |
 | wdac_dnl (LSB, 20 seeds) | ≤ 0.5 | 0.078 | 0.094 | 0.067 | S | met |
