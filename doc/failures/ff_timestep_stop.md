@@ -83,7 +83,7 @@ changed. The runs of the fix on the present units:
 | Run | Result |
 |---|---|
 | offset, ff_85C_1v32, samples 1 to 3 (`signoff sim signoff/newtap.toml offset --corner ff_85C_1v32 --samples 3 --at level=0.01`) | all complete: seed 1 residual 0.165 mV, code 45, step 1.42 mV; seed 2 0.905, 49, 1.39; seed 3 0.425, 37, 1.30 (XMlz moves the mismatch draws, so these are other samples than the 0.755, 0.655 and 0.065 mV before) |
-| range, ss, typ and ff (doc/failures/slicer_ss_step.md) | all complete |
+| range, ss, typ and ff (the note on the transient trim step at ss) | all complete |
 
 DR15 stays open: the original stop no longer reproduces on the present units, the ff tap run was
 not repeated, and the stop at cs with the trim steering is not understood.

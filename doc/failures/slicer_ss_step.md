@@ -112,7 +112,7 @@ then follows the swing of P and Q rather than the static current balance.
 
 The trim steering is the better lever on the old units, but on the present units it stops the
 ss run with 'timestep too small' at 7.775 us (node cs), with and without the doneb stack swapped
-and with the slicer's floating nodes defined (doc/failures/ff_timestep_stop.md, last row), so it
+and with the slicer's floating nodes defined (the note on the offset run stopped at ff_85C_1v32, last row of its table), so it
 is not in the design. What goes in is the other term: the latch stage's inputs XMhp and XMhq are
 0.5 um wide (from 1 um), so the latch trips at a higher P and Q, while the cascodes are still
 saturated (spice/slicer.sp). On the old units this gave 1.036 at ss with compression 1.00.
