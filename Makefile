@@ -79,3 +79,19 @@ power-up: deps
 	  echo "pq_low clocks a slicer at code 63 (hi) and one at code 0 (lo) with the input at 0: the lowest P and Q and trim cascode drain-source voltages over 10 cycles, and in the evaluation from the falling edge at 7.475 us the times (ns after the edge) of the decision (done) and of the lowest point, with both voltages at done."; \
 	  echo; echo '```'; cat build/power_up.log; echo '```'; } > doc/power_up.md; \
 	exit $$status
+
+# drawn core, for signoff/newtap_core.toml
+# The estimated wire loads (cparasitic) of slicer.sp and trim_dac.sp are ideal capacitors that
+# LVS refuses, so LVS reads a copy without them until the drawn blocks drop them.
+LVS_SPICE := $(addprefix build/spice/,slicer_trim.sp slicer.sp trim_dac.sp trim_units.sp)
+
+.PHONY: layout
+layout: build/gds/slicer_trim.gds $(LVS_SPICE)
+
+build/spice/%.sp: spice/%.sp
+	mkdir -p build/spice
+	sed '/ cparasitic /d' $< > $@
+
+build/gds/slicer_trim.gds: layout/slicer_trim.py
+	mkdir -p build/gds
+	$(PYTHON_EXE) layout/slicer_trim.py $@
