@@ -387,9 +387,11 @@ class Core:
             d.via("via2", x, self.track_y[net], None, None)
         self.ends = ends
         self.mim(x_end + 4.0, y_ch)
-        for net, pins in ends.items():
-            xs = [x for x, _ in pins]
-            lo, hi = min(xs) - 0.2, max(xs) + 0.2
+        spans = {net: (min(x for x, _ in pins) - 0.2, max(x for x, _ in pins) + 0.2) for net, pins in ends.items()}
+        # P and Q: neighbouring tracks of one length
+        pq = (min(spans["p"][0], spans["q"][0]), max(spans["p"][1], spans["q"][1]))
+        spans["p"] = spans["q"] = pq
+        for net, (lo, hi) in spans.items():
             if hi - lo < 1.0:
                 hi = lo + 1.0
             y = self.track_y[net]
