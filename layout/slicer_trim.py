@@ -100,6 +100,15 @@ GROUPS = [("nref", 16), ("tp", 1), ("tq", 1), ("b5", 32), ("b4", 16), ("b3", 8),
 # unit array: real columns and rows, one dummy unit on every side
 COLUMNS, ROWS = 3, 27
 
+# row order beside the input pair, mirrored so that P and Q see the same wiring
+NMOS_LEFT = ["Mcp", "Mhp", "Mln1", "Mip"]
+NMOS_RIGHT = ["Miq", "Mln2", "Mhq", "Mcq"]
+PMOS_MIRRORED = ["Mrp", "Mlp1", "Mjp", "Meq", "Mjq", "Mlp2", "Mrq"]
+# drawn mirrored, gate contact on the right, so that the P and Q sides are mirror images
+MIRRORED = set(NMOS_RIGHT + ["M2b", "M1b", "MdumR", "Mjq", "Mlp2", "Mrq"])
+# room between the P and Q group and the rest of its row
+GROUP_ENDS, GROUP_GAP = {"Mcq", "Mrq"}, 4.0
+
 PORTS = ["inp", "inn", "clk", "t5", "t4", "t3", "t2", "t1", "t0", "itail", "itrim", "sgn", "avdd", "avss"]
 RAILS = {"avss", "avdd"}
 
@@ -124,7 +133,7 @@ def unit_map(columns=COLUMNS, rows=ROWS, groups=GROUPS):
 
     The centre slot takes the one-unit group, and every other slot is paired with its mirror
     through the centre, so each group of an even count has its centroid on the centre slot.
-    tp and tq, one unit each, share one mirrored pair. The pairs are dealt out to the groups by
+    tp and tq, one unit each, sit either side of the centre. The pairs are dealt out to the groups by
     a weighted round robin over the half array, which spreads each group over it.
     """
     slots = [(c, r) for r in range(rows) for c in range(columns)]
@@ -134,7 +143,9 @@ def unit_map(columns=COLUMNS, rows=ROWS, groups=GROUPS):
     counts = dict(groups)
     odd = [n for n, k in groups if k == 1 and n not in ("tp", "tq")]
     pairs = {n: k // 2 for n, k in groups if n not in ("tp", "tq") and k > 1}
-    pairs["tp/tq"] = 1
+    # tp and tq in the centre row, either side of the centre slot, so their wiring matches
+    beside = (centre[0] - 1, centre[1])
+    half.remove(beside)
     total = sum(pairs.values())
     assert len(half) == total and len(odd) == 1, (len(half), total, odd)
     given = {n: 0 for n in pairs}
@@ -143,12 +154,9 @@ def unit_map(columns=COLUMNS, rows=ROWS, groups=GROUPS):
         name = min(pairs, key=lambda n: ((given[n] + 0.5) / pairs[n] if given[n] < pairs[n] else 9e9, n))
         given[name] += 1
         order.append(name)
-    nets = {centre: odd[0]}
+    nets = {centre: odd[0], beside: "tp", mirror[beside]: "tq"}
     for slot, name in zip(half, order):
-        if name == "tp/tq":
-            nets[slot], nets[mirror[slot]] = "tp", "tq"
-        else:
-            nets[slot] = nets[mirror[slot]] = name
+        nets[slot] = nets[mirror[slot]] = name
     for name, k in counts.items():
         assert sum(1 for n in nets.values() if n == name) == k, name
     return nets
@@ -297,12 +305,16 @@ class Core:
                 d.box("m1", right - 0.9, y - 0.9, right - 0.5, y + gy + 0.24)
         self.array_box = (left, y0 - 1.0, right, y0 + (ROWS + 1) * ROW_PITCH + UNIT_W + 0.8)
         self.col_x = col_x
-        # Metal2 tracks, continued up into the channel
+        # Metal2 tracks from the lowest unit of their net in the column up into the channel;
+        # nref takes every row, for the gate lines
         self.array_verticals = []
         for c in range(COLUMNS):
             for net in CHANNEL_NETS:
-                self.array_verticals.append((self.channel_x(col_x[c], net), net))
-        self.array_bottom = y0 - 0.3
+                rows = [0] if net == "nref" else [r for r in range(ROWS) if nets[(c, r)] == net]
+                if rows:
+                    bottom = y0 + (min(rows) + 1) * ROW_PITCH + 0.2
+                    self.array_verticals.append((self.channel_x(col_x[c], net), net, bottom))
+        self.array_keepout = [self.channel_x(col_x[c], net) for c in range(COLUMNS) for net in CHANNEL_NETS]
 
     def channel_x(self, col_left, net):
         return col_left - CHANNEL_W + 0.8 + CHANNEL_NETS.index(net) * TRACK_PITCH
@@ -316,20 +328,23 @@ class Core:
         for name in names:
             dev = self.devs[name]
             while True:
-                lo, hi = x + GATE_X - 0.5, x + dev.width + 0.5
+                lo, hi = x + GATE_X - 0.5, x + dev.width + 0.5 - (GATE_X if name in MIRRORED else 0.0)
                 hit = [k for k in keepout if lo < k[1] and hi > k[0]]
                 if not hit:
                     break
                 x = max(k[1] for k in hit) - GATE_X + 0.6
             placed.append((dev, x))
-            x += dev.width + DEVICE_GAP
+            # a device drawn mirrored has its gate contact on the right
+            x += dev.width + DEVICE_GAP + (-GATE_X + 0.6 if name in MIRRORED else 0.0)
+            if name in GROUP_ENDS:
+                x += GROUP_GAP
         return placed, x
 
     def draw(self):
         d = self.d
         table = devices()
         # split the input pair into halves and add dummies for a common-centroid ABBA row
-        pair = {"M1", "M2"}
+        pair = ["M1", "M2"]
         self.devs = {}
         for t in table:
             pins = dict(d=t["d"], g=t["g"], s=t["s"])
@@ -344,16 +359,22 @@ class Core:
             self.devs["Mdum" + side] = Device(d, "Mdum" + side, "nmos", w, l, 1, dict(d="avss", g="avss", s="avss"))
 
         self.array(0.0, 0.0)
-        keepout = [(x - 0.6, x + 0.6) for x, _ in self.array_verticals]
-        nmos_names = ["MdumL", "M1a", "M2a", "M2b", "M1b", "MdumR"]
-        nmos_names += [t["name"] for t in table if t["kind"] == "nmos" and t["name"] not in pair]
-        pmos_names = [t["name"] for t in table if t["kind"] == "pmos"]
+        keepout = [(x - 0.6, x + 0.6) for x in self.array_keepout]
+        # P and Q side: the pair in the middle, the devices on P and Q mirrored about it
+        nmos_names = NMOS_LEFT + ["MdumL", "M1a", "M2a", "M2b", "M1b", "MdumR"] + NMOS_RIGHT
+        nmos_names += [t["name"] for t in table if t["kind"] == "nmos" and t["name"] not in pair + nmos_names]
+        pmos_names = PMOS_MIRRORED + [t["name"] for t in table if t["kind"] == "pmos" and t["name"] not in PMOS_MIRRORED]
 
         x_start = self.array_box[0] + 2.0
         y_stripe = self.array_box[3] + 0.6
         y_n = y_stripe + 1.0
         nrow, x_end_n = self.row("nmos", nmos_names, x_start, keepout)
-        prow, x_end_p = self.row("pmos", pmos_names, x_start, [])
+        # pmos row centred on the pair
+        centre = {dev.name: x + dev.width / 2 for dev, x in nrow}
+        pair_centre = (centre["M2a"] + centre["M2b"]) / 2
+        prow, _ = self.row("pmos", pmos_names, x_start, [])
+        mirror_centre = {dev.name: x + dev.width / 2 for dev, x in prow}[PMOS_MIRRORED[len(PMOS_MIRRORED) // 2]]
+        prow, x_end_p = self.row("pmos", pmos_names, x_start + max(0.0, pair_centre - mirror_centre), [])
         x_end = max(x_end_n, x_end_p, self.array_box[2])
         stripe_l, stripe_r = self.array_box[0], x_end + 1.0
         d.place(d.pcell("ptap1", w="0.5u", l=um(stripe_r - stripe_l)), stripe_r, y_stripe, rot=90)
@@ -366,7 +387,8 @@ class Core:
         n_top = max(dev.finger + 0.43 for dev, _ in nrow) + y_n
         y_ch = n_top + 0.8
         nets = self.channel_nets(nrow, prow)
-        self.track_y = {net: y_ch + k * TRACK_PITCH for k, net in enumerate(nets)}
+        # an empty track either side of P and Q
+        self.track_y = {net: y_ch + k * TRACK_PITCH for k, net in enumerate(nets) if net}
         y_p = y_ch + len(nets) * TRACK_PITCH + 1.0
         p_base = y_p + 0.9
         p_far = p_base + max(dev.finger for dev, _ in prow)
@@ -381,9 +403,9 @@ class Core:
             self.place_device(dev, x, y_n, False, y_stripe + 0.4, ends)
         for dev, x in prow:
             self.place_device(dev, x, p_base, True, y_ntap + 0.25, ends)
-        for x, net in self.array_verticals:
+        for x, net, bottom in self.array_verticals:
             ends.setdefault(net, []).append((x, "m2"))
-            d.box("m2", x - 0.1, self.array_bottom, x + 0.1, self.track_y[net] + 0.15)
+            d.box("m2", x - 0.1, bottom, x + 0.1, self.track_y[net] + 0.15)
             d.via("via2", x, self.track_y[net], None, None)
         self.ends = ends
         self.mim(x_end + 4.0, y_ch)
@@ -391,6 +413,9 @@ class Core:
         # P and Q: neighbouring tracks of one length
         pq = (min(spans["p"][0], spans["q"][0]), max(spans["p"][1], spans["q"][1]))
         spans["p"] = spans["q"] = pq
+        # the bias lines beside them run at least as far
+        for net in ("itail", "itrim"):
+            spans[net] = (min(spans[net][0], pq[0]), max(spans[net][1], pq[1]))
         for net, (lo, hi) in spans.items():
             if hi - lo < 1.0:
                 hi = lo + 1.0
@@ -408,17 +433,21 @@ class Core:
         for net in CHANNEL_NETS:
             if net not in nets:
                 nets.append(net)
-        # P and Q side by side, itrim and nref last, next to the MIM
-        for net in ("p", "q", "itrim", "nref"):
+        # P and Q side by side between empty tracks and two quiet bias lines, the clock far away
+        for net in ("p", "q", "itail", "itrim", "nref", "clk"):
             nets.remove(net)
         mid = len(nets) // 2
-        return nets[:mid] + ["p", "q"] + nets[mid:] + ["itrim", "nref"]
+        return ["clk"] + nets[:mid] + ["itail", None, "p", "q", None, "itrim"] + nets[mid:] + ["nref"]
 
     def place_device(self, dev, x, y, flip, rail_y, ends):
         """places a device, ties its rail pins and drops verticals from the others to the channel"""
         d = self.d
         # a pmos is mirrored, so its channel side faces down and its Activ starts at y
-        t = db.DCplxTrans(1, 0, True, x, y + dev.finger) if flip else db.DCplxTrans(1, 0, False, x, y)
+        if dev.name in MIRRORED:
+            t = db.DCplxTrans(1, 180, False, x + dev.width, y + dev.finger) if flip else \
+                db.DCplxTrans(1, 180, True, x + dev.width, y)
+        else:
+            t = db.DCplxTrans(1, 0, True, x, y + dev.finger) if flip else db.DCplxTrans(1, 0, False, x, y)
         d.top.insert(db.DCellInstArray(dev.cell.cell_index(), t))
         pins = [(px, net, dev.pin_y) for px, net in dev.pins] + [(GATE_X, dev.gate_net, dev.gate_y)]
         for px, net, py in pins:
