@@ -47,7 +47,7 @@ pytest:
 	python3 -m pytest -q tests
 
 # the CPU table is printed whatever the verdict, and the verdict sets the exit status
-signoff: cosim
+signoff: cosim layout
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$config"; \

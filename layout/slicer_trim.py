@@ -101,11 +101,15 @@ GROUPS = [("nref", 16), ("tp", 1), ("tq", 1), ("b5", 32), ("b4", 16), ("b3", 8),
 COLUMNS, ROWS = 3, 27
 
 # row order beside the input pair, mirrored so that P and Q see the same wiring
-NMOS_LEFT = ["Mcp", "Mhp", "Mln1", "Mip"]
-NMOS_RIGHT = ["Miq", "Mln2", "Mhq", "Mcq"]
-PMOS_MIRRORED = ["Mrp", "Mlp1", "Mjp", "Meq", "Mjq", "Mlp2", "Mrq"]
+NMOS_LEFT = ["Mcp", "Mhp"]
+NMOS_RIGHT = ["Mhq", "Mcq"]
+PMOS_MIRRORED = ["Mrp", "Mlp1", "Mjp", "Meqa", "Meqb", "Mjq", "Mlp2", "Mrq"]
 # drawn mirrored, gate contact on the right, so that the P and Q sides are mirror images
-MIRRORED = set(NMOS_RIGHT + ["M2b", "M1b", "MdumR", "Mjq", "Mlp2", "Mrq"])
+MIRRORED = set(NMOS_RIGHT + ["M2b", "M1b", "MdumR", "Meqb", "Mjq", "Mlp2", "Mrq"])
+# drawn as two parallel halves (a, b), and halves with source and drain swapped, so that P and Q
+# have the same neighbours: inp, cs, p, inn, q, cs | cs, q, inn, p, cs, inp and gpq, q, p | q, p, gpq
+SPLIT = ["M1", "M2", "Meq"]
+SWAPPED = {"M2a", "M2b", "Meqb"}
 # room between the P and Q group and the rest of its row
 GROUP_ENDS, GROUP_GAP = {"Mcq", "Mrq"}, 4.0
 
@@ -325,8 +329,13 @@ class Core:
         """places the named devices left to right, skipping the keep-out spans"""
         placed = []
         x = x0
+        previous = None
         for name in names:
             dev = self.devs[name]
+            # a device drawn mirrored has its gate contact on its right, in the gap to the next one
+            if previous in MIRRORED and name not in MIRRORED:
+                x += -GATE_X + 0.6
+            previous = name
             while True:
                 lo, hi = x + GATE_X - 0.5, x + dev.width + 0.5 - (GATE_X if name in MIRRORED else 0.0)
                 hit = [k for k in keepout if lo < k[1] and hi > k[0]]
@@ -334,8 +343,7 @@ class Core:
                     break
                 x = max(k[1] for k in hit) - GATE_X + 0.6
             placed.append((dev, x))
-            # a device drawn mirrored has its gate contact on the right
-            x += dev.width + DEVICE_GAP + (-GATE_X + 0.6 if name in MIRRORED else 0.0)
+            x += dev.width + DEVICE_GAP
             if name in GROUP_ENDS:
                 x += GROUP_GAP
         return placed, x
@@ -344,13 +352,15 @@ class Core:
         d = self.d
         table = devices()
         # split the input pair into halves and add dummies for a common-centroid ABBA row
-        pair = ["M1", "M2"]
+        pair = SPLIT
         self.devs = {}
         for t in table:
             pins = dict(d=t["d"], g=t["g"], s=t["s"])
             if t["name"] in pair:
                 for half in "ab":
-                    self.devs[t["name"] + half] = Device(d, t["name"] + half, "nmos", t["w"] / 2, t["l"], 1, pins)
+                    name = t["name"] + half
+                    own = dict(pins, d=pins["s"], s=pins["d"]) if name in SWAPPED else pins
+                    self.devs[name] = Device(d, name, t["kind"], t["w"] / 2, t["l"], 1, own)
             else:
                 self.devs[t["name"]] = Device(d, t["name"], t["kind"], t["w"], t["l"], t["ng"], pins)
             if t["name"] == "M1":
@@ -363,7 +373,7 @@ class Core:
         # P and Q side: the pair in the middle, the devices on P and Q mirrored about it
         nmos_names = NMOS_LEFT + ["MdumL", "M1a", "M2a", "M2b", "M1b", "MdumR"] + NMOS_RIGHT
         nmos_names += [t["name"] for t in table if t["kind"] == "nmos" and t["name"] not in pair + nmos_names]
-        pmos_names = PMOS_MIRRORED + [t["name"] for t in table if t["kind"] == "pmos" and t["name"] not in PMOS_MIRRORED]
+        pmos_names = PMOS_MIRRORED + [t["name"] for t in table if t["kind"] == "pmos" and t["name"] not in pair + PMOS_MIRRORED]
 
         x_start = self.array_box[0] + 2.0
         y_stripe = self.array_box[3] + 0.6
@@ -373,7 +383,8 @@ class Core:
         centre = {dev.name: x + dev.width / 2 for dev, x in nrow}
         pair_centre = (centre["M2a"] + centre["M2b"]) / 2
         prow, _ = self.row("pmos", pmos_names, x_start, [])
-        mirror_centre = {dev.name: x + dev.width / 2 for dev, x in prow}[PMOS_MIRRORED[len(PMOS_MIRRORED) // 2]]
+        placed = {dev.name: x + dev.width / 2 for dev, x in prow}
+        mirror_centre = (placed["Meqa"] + placed["Meqb"]) / 2
         prow, x_end_p = self.row("pmos", pmos_names, x_start + max(0.0, pair_centre - mirror_centre), [])
         x_end = max(x_end_n, x_end_p, self.array_box[2])
         stripe_l, stripe_r = self.array_box[0], x_end + 1.0
@@ -408,7 +419,8 @@ class Core:
             d.box("m2", x - 0.1, bottom, x + 0.1, self.track_y[net] + 0.15)
             d.via("via2", x, self.track_y[net], None, None)
         self.ends = ends
-        self.mim(x_end + 4.0, y_ch)
+        # the MIM uses Metal5 and up only, so it sits over the channel's free end
+        self.mim(max(x_end_n, x_end_p) + 4.0 if max(x_end_n, x_end_p) + CAP_W + 12.0 > x_end else x_end - CAP_W - 7.0, y_ch)
         spans = {net: (min(x for x, _ in pins) - 0.2, max(x for x, _ in pins) + 0.2) for net, pins in ends.items()}
         # P and Q: neighbouring tracks of one length
         pq = (min(spans["p"][0], spans["q"][0]), max(spans["p"][1], spans["q"][1]))

@@ -88,6 +88,7 @@ it needs:
 |---|---|
 | `make sim` | builds the logic for d_cosim, runs the whole circuit at typical (tap bench) and writes doc/plots/tap_codes.png |
 | `make test` | builds the logic, runs the measurement tests (pytest), then `signoff run` on every configuration in signoff/, and prints the pending list and the CPU minutes of every bench |
+| `make layout` | draws the core slicer_trim (build/gds/slicer_trim.gds) and the wire-load-free schematic copy that its LVS reads (doc/layout.md) |
 
 CI runs `.ci/run`, which installs what it uses and calls `make test`.
 
@@ -204,6 +205,7 @@ The design follows NEWTAP architecture, with these changes.
 | spice/ | one block a file; weight_dac.sp is typed out by scripts/weight_dac.py |
 | rtl/ | newtap_logic and its modules |
 | benches/ | ngspice decks and the bench-only SystemVerilog modules they load |
+| layout/ | the klayout.db script of the drawn core and its own LU.b and wide-line spacing measures |
 | scripts/ | measurement code (settling, adaptation rate, DAC linearity), the DAC generator, the plot and the CPU table |
 | tests/ | pytest tests of the measurement code, and their cases |
 | signoff/ | the locked limits copy, the configuration and the pending list |
