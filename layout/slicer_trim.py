@@ -242,8 +242,6 @@ class Device:
 class Core:
     def __init__(self):
         self.d = Drawing()
-        self.tracks = {}       # net -> list of (x, layer) of verticals that end on the net's track
-        self.array_tracks = {}
 
     # trim array
 
