@@ -127,8 +127,13 @@ layout now draws. The copy goes once the loads are removed from the two schemati
 
 ## Not done yet
 
-- The row core_trim_range runs the range bench on the extracted core; its result is in signoff's report,
-  not in this note.
+- The row core_trim_range is not met yet. Its range bench ran once on the first extraction, at
+  typ_27C_1v20 only, when P and Q carried 40.3 and 47.4 fF: the thresholds at codes 0 and 63 were
+  -97.1 and -1.4 mV (the schematic gives -46.6 and +46.7 mV), so the whole range moved by -49 mV, with a
+  centre step of 2.08 mV. A static operating point of the extracted core at codes 0 and 32 shows every
+  unit steered as drawn, so the shift comes from the evaluation, and we took the P and Q imbalance as its
+  first suspect. The run on the rebalanced layout is below. One run of the bench on the extracted core
+  takes about 45 CPU minutes against 4 on the schematic.
 - The tail mirror XMtd and XMt (40/2 µm, four fingers each) are placed side by side, not interleaved.
 - The trim units' Metal1 gate lines and the array's ptap1 stripes make nref and avss large nets (1.2 and
   1.3 pF in the extraction), which is harmless on bias nets but has not been simulated.
