@@ -132,8 +132,16 @@ layout now draws. The copy goes once the loads are removed from the two schemati
   -97.1 and -1.4 mV (the schematic gives -46.6 and +46.7 mV), so the whole range moved by -49 mV, with a
   centre step of 2.08 mV. A static operating point of the extracted core at codes 0 and 32 shows every
   unit steered as drawn, so the shift comes from the evaluation, and we took the P and Q imbalance as its
-  first suspect. The run on the rebalanced layout is below. One run of the bench on the extracted core
-  takes about 45 CPU minutes against 4 on the schematic.
+  first suspect. On the rebalanced layout (P 27.1 fF, Q 28.0 fF) the same run gives -53.0 and +35.8 mV,
+  so the shift fell to about -9 mV, but the cover of 35.8 mV is still short of 40 mV. The step at the
+  31 to 32 carry is 0.46 mV against 1.38 mV at the centre, which points at the b5 units or their wiring.
+  ss_m40C_1v08 and ff_85C_1v32 were not run. One run of the bench on the extracted core takes about
+  45 CPU minutes against 4 on the schematic.
+
+| Range bench at typ_27C_1v20, extracted | low_mv | high_mv | cover_mv | centre_step_mv | step_31_32_mv |
+|---|---|---|---|---|---|
+| first layout (P 40.3 fF, Q 47.4 fF) | -97.1 | -1.4 | -1.4 | 2.08 | 3.20 |
+| rebalanced layout (P 27.1 fF, Q 28.0 fF) | -53.0 | 35.8 | 35.8 | 1.38 | 0.46 |
 - The tail mirror XMtd and XMt (40/2 µm, four fingers each) are placed side by side, not interleaved.
 - The trim units' Metal1 gate lines and the array's ptap1 stripes make nref and avss large nets (1.2 and
   1.3 pF in the extraction), which is harmless on bias nets but has not been simulated.
