@@ -19,3 +19,7 @@ P and Q take neighbouring tracks of one length between empty tracks and the bias
 with the clock on the far track. The keeper units sit either side of the centre slot, and each array
 track starts at the lowest unit of its net. The extraction now gives 27.1 and 28.0 fF on P and Q and
 60.3 and 60.8 fF on tp and tq.
+
+On the range bench at typ_27C_1v20 the extracted core's thresholds at codes 0 and 63 moved from -97.1 and
+-1.4 mV on the first layout to -53.0 and +35.8 mV on the rebalanced one (schematic: -46.6 and +46.7 mV).
+The remaining shift and the short cover are still open.
