@@ -79,3 +79,43 @@ power-up: deps
 	  echo "pq_low clocks a slicer at code 63 (hi) and one at code 0 (lo) with the input at 0: the lowest P and Q and trim cascode drain-source voltages over 10 cycles, and in the evaluation from the falling edge at 7.475 us the times (ns after the edge) of the decision (done) and of the lowest point, with both voltages at done."; \
 	  echo; echo '```'; cat build/power_up.log; echo '```'; } > doc/power_up.md; \
 	exit $$status
+
+# each block's shortest bench once at the crossings that the ranges allow, recorded in doc/
+# The range bench holds the slicer, its trim DAC, trim_ref and the bias tree; wdac the weight DAC.
+# The passives crossings run the range bench alone, since the weight DAC has no rppd or MIM.
+# cap_carea is the kit's MIM capacitance per area: 1.65e-15 at wcs, 1.35e-15 at bcs.
+SWEEP_JOBS ?= 2
+CROSSINGS := slow_cold_1v32 slow_hot fast_hot_1v08 fast_cold passives_wcs_ff passives_bcs_ss
+slow_cold_1v32_args := range wdac --corner ss_m40C_1v08 --at vdd=1.32 --at dvdd=1.32
+slow_hot_args := range wdac --corner ss_m40C_1v08 --at temp=85
+fast_hot_1v08_args := range wdac --corner ff_85C_1v32 --at vdd=1.08 --at dvdd=1.08
+fast_cold_args := range wdac --corner ff_85C_1v32 --at temp=-40
+passives_wcs_ff_args := range --corner ff_85C_1v32 --at rsh_rppd=286 --at cap_carea=1.65e-15
+passives_bcs_ss_args := range --corner ss_m40C_1v08 --at rsh_rppd=234 --at cap_carea=1.35e-15
+
+.PHONY: crossings
+crossings: deps cosim
+	@mkdir -p build/crossings; status=0; \
+	{ echo "# Crossings of the corners"; echo; \
+	  echo "Written by \`make crossings\` on the schematic. Each section is one \`signoff sim\` command, its exit status and all that it printed, failures included. The range bench holds the slicer, its trim DAC, trim_ref and the bias tree, and the wdac bench the weight DAC. The passives crossings run the range bench alone, since the weight DAC has no rppd or MIM; the range bench prints the sheet resistance and MIM capacitance per area that it simulated."; \
+	} > doc/crossings.md; \
+	$(foreach crossing,$(CROSSINGS), \
+	  command="signoff sim signoff/newtap.toml $($(crossing)_args) --samples 0 -j $(SWEEP_JOBS)"; \
+	  echo "== $(crossing): $$command"; \
+	  result=0; $$command --out build/crossings/$(crossing) > build/crossings/$(crossing).log 2>&1 || result=$$?; \
+	  [ $$result -eq 0 ] || status=1; \
+	  { echo; echo "## $(crossing)"; echo; echo "\`$$command\`, exit status $$result."; \
+	    echo; echo '```'; cat build/crossings/$(crossing).log; echo '```'; } >> doc/crossings.md;) \
+	exit $$status
+
+# local trim steps at 31/32 and 47/48 over 20 seeds at the slow and fast corners, recorded in doc/
+.PHONY: dr3-sweep
+dr3-sweep: deps cosim
+	@mkdir -p build; status=0; \
+	command="signoff sim benches/dr3.toml range --corner ss_m40C_1v08,ff_85C_1v32 --samples 20 -j $(SWEEP_JOBS)"; \
+	$$command --out build/dr3_sweep > build/dr3_sweep.log 2>&1 || status=$$?; \
+	{ echo "# Local trim steps at 31/32 and 47/48 over 20 seeds"; echo; \
+	  echo "Written by \`make dr3-sweep\`, which runs \`$$command\` on the schematic; exit status $$status."; \
+	  echo "The rows of benches/dr3.toml set local = 1 on the range bench, whose last two searches then run at codes 47 and 48 in place of the pair that holds +34 mV. step_31_32_mv is the step from code 31 to 32 and step_hi_mv the step from 47 to 48, each against the 1.9 mV bound that the offset bench holds the local step to. The nominal lines are the included trim-range rows, at local = 0."; \
+	  echo; echo '```'; cat build/dr3_sweep.log; echo '```'; } > doc/dr3_sweep.md; \
+	exit $$status

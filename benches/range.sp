@@ -9,6 +9,13 @@ NEWTAP trim range, slicer threshold at the end and centre codes
 .include ../spice/bias.sp
 
 .param tclk=6u
+* local=1 searches 47 and 48 in place of the +34 mV pair (make dr3-sweep)
+.param local=0
+
+* the kit's rppd sheet resistance and MIM capacitance per area as simulated, printed for the
+* crossing runs that set them (make crossings)
+.csparam rsh_rppd_sim={rsh_rppd}
+.csparam cap_carea_sim={cap_carea}
 
 * supplies, ramped
 Vdd avdd 0 dc {vdd} pwl(0 0 200n {vdd})
@@ -68,9 +75,10 @@ Vstart start_s 0 dc 0 pwl(0 0 {tclk+10n} 0 {tclk+10.1n} {dvdd} {tclk+60n} {dvdd}
 .model clk_in adc_bridge(in_low={dvdd/2} in_high={dvdd/2} rise_delay=1p fall_delay=1p)
 .model sgn_in adc_bridge(in_low={0.3*dvdd} in_high={0.7*dvdd} rise_delay=1p fall_delay=1p)
 .model lgc_out dac_bridge(out_low=0 out_high={dvdd} t_rise=100p t_fall=100p)
-Abin [clk start_s] [dclk dstart] clk_in
+Vlocal local_s 0 {local*dvdd}
+Abin [clk start_s local_s] [dclk dstart dlocal] clk_in
 Absg [sgn] [dsgn] sgn_in
-Alg [dclk dstart dsgn]
+Alg [dclk dstart dlocal dsgn]
 + [dxf drl dby dt5 dt4 dt3 dt2 dt1 dt0
 + dc14 dc13 dc12 dc11 dc10 dc9 dc8 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0] lgc
 Abo [dxf drl dby dt5 dt4 dt3 dt2 dt1 dt0
@@ -171,6 +179,7 @@ if fail < 0.5
   echo "code_lo = $&code_lo"
   echo "code_hi = $&code_hi"
 end
+echo "passives simulated: rsh_rppd $&rsh_rppd_sim ohm per square, cap_carea $&cap_carea_sim F per um2"
 rusage time
 .endc
 .end

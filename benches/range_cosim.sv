@@ -5,17 +5,18 @@
 // c_hi and c_hi + 1. At a search's first edge trim takes its code and the search
 // begins. After 15 decisions the result holds with busy low for two cycles.
 // c_lo and c_hi put the threshold nearest -34 mV and +34 mV on the straight line
-// through the results at codes 0 and 63.
+// through the results at codes 0 and 63. With local high, c_hi is 47 instead, so the
+// last two searches give the step at 47/48 for the seed sweep of the local steps.
 module range_cosim (
-  input  logic [2:0]  vin,
+  input  logic [3:0]  vin,
   output logic [23:0] vout
 );
 
   localparam int SEARCHES = 9;
   localparam int CYCLES = 17;
 
-  logic clk, start, sgn;
-  assign {clk, start, sgn} = vin;
+  logic clk, start, local_codes, sgn;
+  assign {clk, start, local_codes, sgn} = vin;
 
   logic        running = 1'b0;
   logic [3:0]  index = '0;
@@ -55,8 +56,8 @@ module range_cosim (
       4'd4: return 6'd33;
       4'd5: return code_at(-34.0);
       4'd6: return code_at(-34.0) + 6'd1;
-      4'd7: return code_at(34.0);
-      default: return code_at(34.0) + 6'd1;
+      4'd7: return local_codes ? 6'd47 : code_at(34.0);
+      default: return local_codes ? 6'd48 : code_at(34.0) + 6'd1;
     endcase
   endfunction
 
@@ -66,6 +67,7 @@ module range_cosim (
     .clk   (clk),
     .start (search_start),
     .sgn   (sgn),
+    .bits  (4'd15),
     .code  (code),
     .busy  (busy),
     .railed(railed)
