@@ -1,7 +1,8 @@
 NEWTAP offset loop, residual slicer offset after a lock on a DC level
-* Supply ramp, 6 us for the trim reference to settle with the clock held in reset, reset, a threshold
+* Supply ramp, 10 us for the trim reference to settle with the clock held in reset, reset, a threshold
 * search at code 32, then lock in fast mode, then in slow mode until the code toggles between two
-* adjacent codes, hold, search the held threshold, search again one code towards the input.
+* adjacent codes, hold, search the held threshold, search again one code towards the input, and
+* stop the clock.
 
 .include ../spice/slicer_trim.sp
 .include ../spice/trim_ref.sp
@@ -10,11 +11,15 @@ NEWTAP offset loop, residual slicer offset after a lock on a DC level
 * input DC level; rows set -10 mV and +-34 mV with at
 .param level=10m
 
-* lock lengths in cycles; the first slow step comes 32 cycles after the change of mode. The
-* slow lock is longer where the fast lock may end up to four codes from the held pair.
-.param tclk=6u tcyc=50n nfast=36 nslow={abs(level) > 20m ? 132 : 70}
-.param e1={22+nfast+nslow}
-.csparam e1={e1}
+* The deck starts the search at code 32 (13 decisions over +-40.96 mV) and the lock at cycle 18.
+* The bench logic runs the rest and is done by cycle 290 however long the lock takes, since it
+* gives the lock at most 240 cycles and reports one that has not toggled by then. The run stops
+* when it is done.
+.param tclk=10u tcyc=50n nwide=13 ncycles=296
+.csparam tclk={tclk}
+.csparam nwide={nwide}
+.csparam half={dvdd/2}
+.csparam ncycles={ncycles}
 .csparam level={level}
 
 * supplies, ramped
@@ -54,38 +59,31 @@ XMwref iref_w iref_w 0 0 sg13_lv_nmos w=2u l=4u
 Xld sgn_l sgn dvdd 0 sg13g2_buf_1
 
 * input: the lock level, or the search voltage while a search is busy, through 1 kohm
-Vlev vlev 0 dc 0 pwl(0 0 {tclk+21.2*tcyc} 0 {tclk+21.3*tcyc} {level})
+Vlev vlev 0 dc 0 pwl(0 0 {tclk+18.2*tcyc} 0 {tclk+18.3*tcyc} {level})
 Bsel vin 0 V = v(vlev) + (v(vd) - v(vlev))*v(by)/dvdd
 Bip ips 0 V = v(avdd)/2 + v(vin)/2
 Bin ins 0 V = v(avdd)/2 - v(vin)/2
 Rip ips inp 1k
 Rin ins inn 1k
 
-* control
+* control: reset, the search at code 32, and the start of the lock
 Vrst rst_s 0 dc 0 pwl(0 0 {tclk+1.2*tcyc} 0 {tclk+1.3*tcyc} {dvdd})
-Ven en_s 0 dc 0 pwl(0 0 {tclk+21.4*tcyc} 0 {tclk+21.5*tcyc} {dvdd}
-+ {tclk+e1*tcyc} {dvdd} {tclk+(e1+0.1)*tcyc} 0)
-Vspd spd_s 0 dc 0 pwl(0 0 {tclk+(21.4+nfast)*tcyc} 0 {tclk+(21.5+nfast)*tcyc} {dvdd})
-Vst st_s 0 dc 0 pwl(0 0 {tclk+4.4*tcyc} 0 {tclk+4.5*tcyc} {dvdd} {tclk+5.4*tcyc} {dvdd} {tclk+5.5*tcyc} 0
-+ {tclk+(e1+3.4)*tcyc} 0 {tclk+(e1+3.5)*tcyc} {dvdd} {tclk+(e1+4.4)*tcyc} {dvdd} {tclk+(e1+4.5)*tcyc} 0
-+ {tclk+(e1+20.4)*tcyc} 0 {tclk+(e1+20.5)*tcyc} {dvdd} {tclk+(e1+21.4)*tcyc} {dvdd} {tclk+(e1+21.5)*tcyc} 0)
-* bump direction, taken from the held search: down when the threshold lies above the input
-Bdn dn_s 0 V = v(vd) + 5u > v(vlev) ? v(dvdd) : 0
-Vbump bp_s 0 dc 0 pwl(0 0 {tclk+(e1+20.2)*tcyc} 0 {tclk+(e1+20.3)*tcyc} {dvdd})
+Vst st_s 0 dc 0 pwl(0 0 {tclk+4.4*tcyc} 0 {tclk+4.5*tcyc} {dvdd} {tclk+5.4*tcyc} {dvdd} {tclk+5.5*tcyc} 0)
+Vgo go_s 0 dc 0 pwl(0 0 {tclk+18.4*tcyc} 0 {tclk+18.5*tcyc} {dvdd})
 
 * logic and search through d_cosim
 .model lgc d_cosim simulation="ivlng" delay=20p sim_args=["$ROOT/build/cosim/offset_cosim.vvp"]
 .model clk_in adc_bridge(in_low={dvdd/2} in_high={dvdd/2} rise_delay=1p fall_delay=1p)
 .model sgn_in adc_bridge(in_low={0.3*dvdd} in_high={0.7*dvdd} rise_delay=1p fall_delay=1p)
 .model lgc_out dac_bridge(out_low=0 out_high={dvdd} t_rise=100p t_fall=100p)
-Abin [clk rst_s en_s spd_s st_s bp_s dn_s] [dclk drst den dspd dst dbp ddn] clk_in
+Abin [clk rst_s st_s go_s] [dclk drst dst dgo] clk_in
 Absg [sgn] [dsgn] sgn_in
-Alg [dclk drst den dspd dst dbp ddn dsgn]
-+ [dxf drl dby dt5 dt4 dt3 dt2 dt1 dt0
+Alg [dclk drst dst dgo dsgn]
++ [dfin dbm dhd dnr dun dsl dxf drl dby dt5 dt4 dt3 dt2 dt1 dt0
 + dc14 dc13 dc12 dc11 dc10 dc9 dc8 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0] lgc
-Abo [dxf drl dby dt5 dt4 dt3 dt2 dt1 dt0
+Abo [dfin dbm dhd dnr dun dsl dxf drl dby dt5 dt4 dt3 dt2 dt1 dt0
 + dc14 dc13 dc12 dc11 dc10 dc9 dc8 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0]
-+ [xf rl by at5 at4 at3 at2 at1 at0
++ [fin bm hd nr un sl xf rl by at5 at4 at3 at2 at1 at0
 + ac14 ac13 ac12 ac11 ac10 ac9 ac8 ac7 ac6 ac5 ac4 ac3 ac2 ac1 ac0] lgc_out
 
 * trim code into the slicer through kit buffers
@@ -96,8 +94,8 @@ Xb2 t2 at2 dvdd 0 sg13g2_buf_1
 Xb1 t1 at1 dvdd 0 sg13g2_buf_1
 Xb0 t0 at0 dvdd 0 sg13g2_buf_1
 
-* search code to voltage, vd = (code - 16384) * 10 uV
-Bvd vd 0 V = 10u*(16384*v(ac14) + 8192*v(ac13) + 4096*v(ac12) + 2048*v(ac11) + 1024*v(ac10)
+* search code to voltage, vd = centre + (code - 16384) * 10 uV, centre 0 or the level
+Bvd vd 0 V = level*v(nr)/dvdd + 10u*(16384*v(ac14) + 8192*v(ac13) + 4096*v(ac12) + 2048*v(ac11) + 1024*v(ac10)
 + + 512*v(ac9) + 256*v(ac8) + 128*v(ac7) + 64*v(ac6) + 32*v(ac5) + 16*v(ac4) + 8*v(ac3)
 + + 4*v(ac2) + 2*v(ac1) + v(ac0))/dvdd - 163.84m
 Btc tcode 0 V = (32*v(at5) + 16*v(at4) + 8*v(at3) + 4*v(at2) + 2*v(at1) + v(at0))/dvdd
@@ -105,33 +103,73 @@ Btc tcode 0 V = (32*v(at5) + 16*v(at4) + 8*v(at3) + 4*v(at2) + 2*v(at1) + v(at0)
 .option method=gear reltol=1e-4 rshunt=1e12 cshunt=1e-17
 .control
 set num_threads=1
-save vd tcode xf rl
-let tstop = 6u + (e1 + 38)*50n
+save vd tcode xf rl un hd bm fin
+let tstop = tclk + ncycles*50n
+* fin is timed at 0.5 V, where the run stops
+stop when v(fin) > 0.5
 tran 1n $&tstop 0 5n
 
-* a search started at edge k holds its result from edge k + 15
-let starts = vector(3)
-let starts[0] = 5
-let starts[1] = e1 + 4
-let starts[2] = e1 + 21
+* the held search runs while hd is high and the bumped one from bm until fin; a result stands
+* from the edge before the one that ends its window
+meas tran held_on when v(hd)=half rise=1
+meas tran held_off when v(hd)=half fall=1
+meas tran bumped_on when v(bm)=half rise=1
+meas tran finished when v(fin)=0.5 rise=1
+let t_on = vector(3)
+let t_off = vector(3)
+let t_on[0] = tclk + 5*50n
+let t_off[0] = tclk + (5 + nwide + 1)*50n
+let t_on[1] = held_on
+let t_off[1] = held_off
+let t_on[2] = bumped_on
+let t_off[2] = finished
 let th = vector(3)
 let tc0 = vector(3)
 let tc1 = vector(3)
 let n = 0
 while n < 3
-  let t = 6u + (starts[n] + 15.5)*50n
+  let t = t_off[n] - 25n
   meas tran vdn find v(vd) at=$&t
   let th[n] = (vdn + 5u)*1000
-  let t = 6u + (starts[n] + 0.5)*50n
-  meas tran tca find v(tcode) at=$&t
-  let tc0[n] = tca
-  let t = 6u + (starts[n] + 15.5)*50n
   meas tran tcb find v(tcode) at=$&t
   let tc1[n] = tcb
+  let t = t_on[n] + 25n
+  meas tran tca find v(tcode) at=$&t
+  let tc0[n] = tca
   let n = n + 1
 end
 meas tran xflag max v(xf)
 meas tran railed max v(rl)
+meas tran untoggled max v(un)
+
+* code once a cycle from the start of the lock to the hold; the last 14 cycles must hold two
+* adjacent codes and change between them at least twice
+let hold_cycle = floor((held_on - tclk)/50n)
+let codes = vector(hold_cycle - 17)
+let k = 18
+while k <= hold_cycle
+  let t = tclk + (k + 0.5)*50n
+  meas tran tck find v(tcode) at=$&t
+  let codes[k - 18] = tck
+  let k = k + 1
+end
+let lo = 99
+let hi = -1
+let changes = 0
+let k = hold_cycle - 31
+while k <= hold_cycle - 18
+  if codes[k] < lo
+    let lo = codes[k]
+  end
+  if codes[k] > hi
+    let hi = codes[k]
+  end
+  if abs(codes[k] - codes[k - 1]) > 0.5
+    let changes = changes + 1
+  end
+  let k = k + 1
+end
+echo "lock codes from cycle 18 to the hold at cycle $&hold_cycle: $&codes"
 
 let fail = 0
 if xflag > 0.5
@@ -139,7 +177,13 @@ if xflag > 0.5
   let fail = 1
 end
 if railed > 0.5
-  echo "error: a threshold search railed"
+  echo "error: a threshold search railed, at code 32 beyond +-40.96 mV or after the lock beyond +-10.24 mV of the level"
+  let fail = 1
+end
+* the lock ends toggling between two adjacent codes, one of which is held
+let held = tc0[1]
+if (untoggled > 0.5) or (abs(hi - lo - 1) > 0.1) or (changes < 1.5) or ((abs(held - lo) > 0.1) and (abs(held - hi) > 0.1))
+  echo "error: the lock did not end toggling between two adjacent codes (codes $&lo to $&hi, $&changes changes, held $&held)"
   let fail = 1
 end
 * the code holds through each search, and the bump moves one code towards the input
@@ -174,6 +218,21 @@ if fail < 0.5
   echo "bump_dir = $&dir"
   echo "held_step_mv = $&held_step_mv"
 end
+
+* accepted time points by phase, and in the lock by part of the cycle
+let phase = (time - tclk)/50n
+let cycle = phase - floor(phase)
+let lock = (phase ge 18) and (phase lt hold_cycle)
+let npts = length(time)
+let nstart = npts*mean(phase lt 0)
+let nbefore = npts*mean((phase ge 0) and (phase lt 18))
+let nlock = npts*mean(lock)
+let nsearch = npts*mean(phase ge hold_cycle)
+let nfall = npts*mean(lock and (cycle ge 0.5) and (cycle lt 0.54))
+let nrise = npts*mean(lock and (cycle lt 0.04))
+let done_cycle = (finished - tclk)/50n
+echo "time points: $&npts in all to cycle $&done_cycle, start-up $&nstart, search at code 32 $&nbefore, lock $&nlock, hold and searches $&nsearch"
+echo "time points of the lock: 2 ns after the falling edges $&nfall, 2 ns after the rising edges $&nrise"
 rusage time
 .endc
 .end

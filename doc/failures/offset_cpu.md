@@ -2,19 +2,57 @@
 
 ## Case
 
-One run of the offset bench (reset, search, fast and slow lock on +10 mV, hold, two searches, then the
-same on -10 mV: 410 cycles after 6 us of settling) takes about 460 s of CPU at typical, against the 30 s
-a run that 20 seeds at three corners in 30 CPU minutes allow.
+With the trim DAC at 324 devices, one offset run at the nominal draw took 607 s of CPU at
+ss_m40C_1v08 with +10 mV at the input and 800 s at ff_85C_1v32 with -34 mV, so the bench's 69 runs
+in CI (20 seeds at three corners and the -10, +34 and -34 mV rows at each corner) needed more than
+11 CPU hours against the 75 minutes on 8 cores that both configurations must share.
 
 ## Cause
 
-The deck holds about 150 MOS instances (PSP), and each 50 ns cycle takes about 240
-accepted time points at reltol = 1e-4: 145 in the 2 ns after the falling edge (evaluation, decision,
-precharge of P and Q) and 70 after the rising edge (reset, logic and bridges). At reltol = 1e-3 the
-thresholds moved by 2 mV, so the tolerance cannot be relaxed.
+The PSP device evaluations set the time, so it follows the count of accepted time points. The old
+sequence ran 166 clock cycles after its start-up at ±10 mV and 228 at ±34 mV: a 15-decision search
+over ±163.84 mV at code 32, a fast lock of 36 cycles, a slow lock of 70 or 132 cycles, and two more
+15-decision searches. The deck counts its points by phase; at ss_m40C_1v08 with +10 mV:
+
+| Phase | Cycles | Time points | Points a cycle |
+|---|---|---|---|
+| start-up, clock held, 5 ns maximum step | | 2,353 in 10 µs | |
+| reset and search at code 32 | 18 | 4,826 | 268 |
+| lock | 58 | 15,303 | 264 |
+| of which 2 ns after each falling edge | | 8,083 | 139 |
+| of which 2 ns after each rising edge | | 4,810 | 83 |
+| hold, held search, bump, bumped search | 27 | 7,230 | 268 |
+
+The decision and precharge after the falling edge and the reset, logic and bridges after the rising
+edge take 222 of the 264 points of a cycle; the remaining 46 ns take 42, several times what the
+5 ns maximum step alone would force. The edges set the points, so the CPU time follows the cycle
+count, and reltol 1e-4 stays (doc/failures/bench_tolerances.md).
 
 ## Fix
 
-Open. The slow mode was kept at 132 cycles (100 after the first slow step). Halving the run by dropping
-the -10 mV lock, and cutting slow mode to about 70 cycles, would bring a run to about 200 s, still six
-times the allowance.
+The sequence is cut to what its figures need. The searches take 13 decisions over ±40.96 mV at
+code 32 (the largest offset before trim in 60 runs was 13.3 mV) and 11 over ±10.24 mV about the
+level for the held and bumped thresholds, five times the residual limit; one that rails fails the
+run. The lock ends when the code has stepped to a neighbour and back in slow mode, rather than after
+a fixed count, which also makes every lock end in a true toggle (doc/failures/offset_lock_toggle.md),
+and the run stops when the last search is done. The start-up is 10 µs, past the 7 µs of reset that
+the port table asks for, at a cost of about 800 points.
+
+| Run, nominal draw | Cycles | Time points | CPU s | before_mv | residual_mv | held_code | bump_dir | held_step_mv |
+|---|---|---|---|---|---|---|---|---|
+| ss_m40C_1v08, +10 mV, old sequence | 166 | 45,956 | 607 | 0.855 | 0.485 | 38 | 1 | 1.42 |
+| ss_m40C_1v08, +10 mV, new sequence | 103 | 29,713 | 395 | 0.855 | 0.485 | 38 | 1 | 1.42 |
+| ff_85C_1v32, -34 mV, old sequence | 228 | 61,678 | 800 | 0.625 | 1.315 | 5 | 1 | 1.21 |
+| ff_85C_1v32, -34 mV, new sequence | FF_CYCLES | FF_POINTS | FF_CPU | 0.625 | FF_RES | 5 | 1 | FF_STEP |
+
+The old run at ff_85C_1v32 had not ended in a toggle: it held code 5 while the threshold at code 6
+lay 0.105 mV below the level. The new run toggles between 5 and 6 and holds 5, and its held search
+(11 decisions about the level) gives a threshold 0.2 mV above the old one (15 decisions from 0 V),
+so at this corner the figure moves by about twice the 0.1 mV that simulator options moved it
+(doc/failures/ff_timestep_stop.md). At ss_m40C_1v08 the figures are equal to the last digit. The
+cause of the 0.2 mV at ff_85C_1v32 is open.
+
+The CPU time of a run now depends on how far the lock starts from its pair. The 60 mismatch runs
+at +10 mV, whose codes lie near 32, are the ones that gain most; a lock that lands three codes from
+its pair after the fast ramp takes about 200 more cycles. No whole CI run has been made with the
+new sequence, and the 69 runs still take several CPU hours, so the CPU budget stays open.
