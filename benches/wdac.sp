@@ -1,4 +1,4 @@
-NEWTAP weight DAC, DC at the 128 codes into the tap load, and output compliance
+NEWTAP weight DAC, DC sweep over the 128 codes into the tap load, and output compliance
 .include ../spice/bias.sp
 * weight_dac comes from the cell list: an include here would define wdac_unit twice
 .include wdac_bits.sp
@@ -27,7 +27,8 @@ Rfn nn fn 1e12
 Vfn fn 0 0.45
 
 * Newton's method from zero cannot find the current-fed diodes (ibias, iref, the idle tap
-* diode) in 100 iterations at any corner, so each operating point starts with gmin stepping.
+* diode) in 100 iterations at any corner, so each operating point, and the first point of the
+* sweep, starts with gmin stepping.
 .option noopiter
 
 .control
@@ -38,40 +39,40 @@ set nopage
 save vmp#branch vmn#branch dvdd avdd
 
 let nfail = 0
-let idiff = 0*vector(128)
-let iwp = 0*vector(128)
-let iwn = 0*vector(128)
+let vhigh = 0
 let fs_low = 0
 let fs_high = 0
 let zs_low = 0
 let zs_high = 0
 
-* code c steers units 0 to c-1 to iwp; each step moves one unit
-let c = 0
-while c < 128
-  if c > 0
-    let u = c - 1
-    alter vt$&u dc = vh
-    alter vtb$&u dc = 0
-  end
-  destroy all
-  op
-  strcmp same $curplot const
-  if $same = 0
-    let nfail = nfail + 1
+* the 128 codes as one DC sweep, each point starting from the last
+let iwp = 0*vector(128)
+let iwn = 0*vector(128)
+dc vcode 0 127 1
+strcmp same $curplot const
+if $same = 0
+  let nfail = nfail + 128
+else
+  set dcplot = $curplot
+  setplot const
+  let npoints = length({$dcplot}.i(vmp))
+  if abs(npoints - 128) > 0.5
+    let nfail = nfail + 128
   else
-    set opplot = $curplot
-    setplot const
-    let vh = {$opplot}.v(dvdd)
-    let vhigh = {$opplot}.v(avdd)
-    let iwp[c] = {$opplot}.i(vmp)
-    let iwn[c] = {$opplot}.i(vmn)
-    let idiff[c] = iwp[c] - iwn[c]
+    let vhigh = {$dcplot}.v(avdd)[0]
+    let c = 0
+    while c < 128
+      let iwp[c] = {$dcplot}.i(vmp)[c]
+      let iwn[c] = {$dcplot}.i(vmn)[c]
+      let c = c + 1
+    end
   end
-  let c = c + 1
 end
+setplot const
+let idiff = iwp - iwn
 
 * compliance at code 127, iwp forced to 0.45 V and to avdd
+alter vcode dc = 127
 alter rfp = 1e-3
 alter vfp dc = 0.45
 destroy all
@@ -98,12 +99,7 @@ end
 alter rfp = 1e12
 
 * back to code 0, iwn forced
-let u = 0
-while u < 127
-  alter vt$&u dc = 0
-  alter vtb$&u dc = vh
-  let u = u + 1
-end
+alter vcode dc = 0
 alter rfn = 1e-3
 alter vfn dc = 0.45
 destroy all

@@ -17,7 +17,10 @@ def test_every_unit_is_its_own_instance_on_its_own_bits():
     assert " m=" not in weight_dac.netlist()
 
 
-def test_bench_starts_at_code_zero():
+def test_code_k_steers_units_below_k_to_iwp():
     bits = weight_dac.bench_bits()
-    assert len(re.findall(r"^Vt\d+ st\d+ 0 0$", bits, re.M)) == 127
-    assert len(re.findall(r"^Vtb\d+ stb\d+ 0 \{dvdd\}$", bits, re.M)) == 127
+    on = re.findall(r"^Bt(\d+) st(\d+) 0 V = v\(code\) > (\d+)\.5 \? \{dvdd\} : 0$", bits, re.M)
+    off = re.findall(r"^Btb(\d+) stb(\d+) 0 V = v\(code\) > (\d+)\.5 \? 0 : \{dvdd\}$", bits, re.M)
+    assert [tuple(map(int, unit)) for unit in on] == [(k, k, k) for k in range(127)]
+    assert [tuple(map(int, unit)) for unit in off] == [(k, k, k) for k in range(127)]
+    assert re.search(r"^Vcode code 0 0$", bits, re.M)
