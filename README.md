@@ -88,6 +88,8 @@ it needs:
 |---|---|
 | `make sim` | builds the logic for d_cosim, runs the whole circuit at typical (tap bench) and writes doc/plots/tap_codes.png |
 | `make test` | builds the logic, runs the measurement tests (pytest), then `signoff run` on every configuration in signoff/, and prints the pending list and the CPU minutes of every bench |
+| `make crossings` | outside CI: the range and wdac benches once at each crossing of the corners, recorded in doc/crossings.md; written, not run yet |
+| `make dr3-sweep` | outside CI: the local steps at codes 31/32 and 47/48 over 20 seeds at ss_m40C_1v08 and ff_85C_1v32 (benches/dr3.toml), recorded in doc/dr3_sweep.md; written, not run yet |
 
 CI runs `.ci/run`, which installs what it uses and calls `make test`.
 
@@ -145,14 +147,18 @@ mixed-mode bench prints no figure when a sign or code was unknown.
 
 | Bench | Circuit | Sequence | Figures |
 |---|---|---|---|
-| offset | slicer_trim, trim_ref, bias, logic | 6 µs start-up, reset, search at code 32, fast lock (36 cycles) then slow lock (70, or 132 beyond ±20 mV) on a DC level (parameter level, +10 mV unless a row sets it), hold, search the held threshold, search one code towards the input | before_mv, residual_mv (absolute), residual_signed_mv, held_code, bump_dir, held_step_mv |
+| offset | slicer_trim, trim_ref, bias, logic | 10 µs start-up, reset, search at code 32, lock on a DC level (parameter level, +10 mV unless a row sets it) in fast mode and then in slow mode until the code has stepped to a neighbour and back (at most 240 cycles), hold, search the held threshold, search one code towards the input; the run stops once the last search is done | before_mv, residual_mv (absolute), residual_signed_mv, held_code, bump_dir, held_step_mv |
 | range | slicer_trim, trim_ref, bias, a second slicer_trim held in reset for the static step | searches at codes 32, 0, 63, 31, 33 and the codes that hold ±34 mV, codes forced through kit buffers | low_mv, high_mv, step_31_32_mv, step_lo_mv, step_hi_mv, centre_step_mv, dc_step_mv, step_ratio, compression |
 | settle | both slicer_trim, trim_ref, bias, logic | 6 µs start-up, reset, push e to code 0 and g to code 63 with ∓100 mV DC, then 20 mV peak sines with +10 and -10 mV offsets, fast mode | e_cycles, g_cycles, push_e_code, push_g_code |
-| wdac | weight_dac, bias, tap load | operating points at the 128 codes, then code 127 with iwp forced to 0.45 V and to avdd | dnl_lsb, inl_lsb, min_step_lsb, full_scale_ua, fs_low_ua, fs_high_ua, compliance_pct |
+| wdac | weight_dac, bias, tap load | one DC sweep over the 128 codes, then code 127 with iwp forced to 0.45 V and to avdd, and code 0 with iwn forced | dnl_lsb, inl_lsb, min_step_lsb, full_scale_ua, fs_low_ua, fs_high_ua, compliance_pct |
 | tap | the whole circuit and the logic | 6 µs start-up, reset (15 cycles), quadrature lock (60), in-phase (80), anti-phase (150), fast mode | rate, top_code, bottom_code, full_scale_ua, avdd_uw |
 
-Thresholds are found by a 15-cycle successive-approximation search over ±163.84 mV at 10 µV
-that a bench-only SystemVerilog module runs through d_cosim; a search that rails fails the run.
+Thresholds are found by a successive-approximation search at 10 µV that a bench-only
+SystemVerilog module runs through d_cosim: 15 decisions over ±163.84 mV in the range bench, 13
+over ±40.96 mV at code 32 in the offset bench, and 11 over ±10.24 mV about the level for the held
+and bumped thresholds. A search that rails fails the run. In the offset bench the same module
+passes the speed request at a turn of the code, ends the lock on a toggle and runs the searches
+after it (doc/failures/offset_lock_toggle.md); the deck checks the toggle from the recorded codes.
 The settling and adaptation figures come from scripts/settle.py and scripts/tap_rate.py, which
 sample the recorded codes once a cycle; the DAC linearity from scripts/wdac_linearity.py.
 
@@ -171,10 +177,23 @@ The tap bench is the longest single run; signoff runs up to eight runs at once.
 | all | 141 | 327.2, 55 minutes of CI on 8 cores |
 
 The specification's 30-minute aim is missed: CI took 55 minutes in run C2, inside CI's 120
-minutes, with a few other single-core runs on the machine during its first half hour. The offset
-bench takes over half of it: its slicer needs about 240 time points a cycle at reltol 1e-4, and
-20 seeds at three corners are locked. `make test` prints the table of every bench after each run
-(scripts/bench_minutes.py).
+minutes, with a few other single-core runs on the machine during its first half hour. `make test`
+prints the table of every bench after each run (scripts/bench_minutes.py).
+
+The table predates the 324-device trim DAC, which made every slicer run slower: one offset run at
+the nominal draw took 607 s at ss_m40C_1v08 (+10 mV) and 800 s at ff_85C_1v32 (-34 mV). The offset
+bench now locks until the code toggles and stops when its last search is done, which brought those
+runs to 395 s and 386 s, with the same figures at ss_m40C_1v08 and a residual 0.2 mV smaller at
+ff_85C_1v32, where the old run had stopped one code short of its toggle (doc/failures/offset_cpu.md), and
+the wdac bench sweeps its codes in one DC analysis, 14 to 22 s a run against 73 to 82 s, with the
+same currents to 2.4 pA. No whole CI run has been made since, and the 69 offset runs still take
+several CPU hours, so CI's CPU time is on the pending list.
+
+The tap and settle sequences have no slack to cut. The anti-phase window of the tap bench is 150
+cycles for 127 codes, which a weight at the row's limit of 0.8 codes a cycle would need 159 cycles
+to cross, and the in-phase window ends at code 127 after about 71 of its 80 cycles at 0.89 codes a
+cycle. The settle bench's 310 sine cycles are the 200-cycle limit plus the 100 cycles over which
+scripts/settle.py takes the final code.
 
 ## Departures from the plan
 
@@ -187,12 +206,13 @@ The design follows NEWTAP architecture, with these changes.
 | The slicer ends its own evaluation and precharges P and Q once decided | a trim unit drain pulled to 0 V took tens of ns to recover (doc/failures/trim_unit_drains.md) |
 | A trim bit is one kit device with m = 2^k | its mismatch draw is that of the bit's summed area, which is what the step budget assumes |
 | trim_ref's ΔV is I·R from itr_b plus a share of avdd from an rppd divider that sets its common mode | the divider's share partly cancels the ±10% rppd spread at ss and ff |
-| The trim reference needs up to 6.8 µs after the supply ramp to come within 1% (5.6 / 4.6 / 6.8 µs at typ / ss / ff, `make power-up`, doc/power_up.md), so the port table asks for 7 µs of reset; every bench holds the clock in reset for 6 µs, so at ff_85C_1v32 the first search at code 32 (before_mv, reported only) starts before the last 1% has settled, and the locks end more than 5 µs later | the reference gate carries about 10 pF |
+| The trim reference needs up to 6.8 µs after the supply ramp to come within 1% (5.6 / 4.6 / 6.8 µs at typ / ss / ff, `make power-up`, doc/power_up.md), so the port table asks for 7 µs of reset; the tap, settle and range benches hold the clock in reset for 6 µs, so at ff_85C_1v32 their first cycles run before the last 1% has settled | the reference gate carries about 10 pF |
 | Every mirror of the bias tree and the weight DAC is a self-cascode | no cascode bias line is needed, and an output holds to avdd - 0.26 V |
 | Each sign is loaded by a kit buffer in place of the capture flip-flop | the flip-flop's floating internal nodes stopped runs with 'timestep too small' |
 | The logic's thermometer lines drive the weight DAC from the XSPICE bridges (100 ps edges); the trim codes pass through kit buffers | 254 kit buffers would double the devices of the tap bench |
 | The tap sequence has a 60-cycle quadrature lock and an 80-cycle in-phase ramp (plan: 100 and 85) | CPU time; the weight still saturates at both ends |
 | The offset bench locks on +10 mV over the 20 seeds; -10 mV and ±34 mV run once a corner, and -10 mV over 20 seeds at ss_m40C_1v08 is `make offset-sweep` (doc/offset_sweep.md) | CPU time: one run of both locks took 460 s |
+| The offset bench holds the clock in reset for 10 µs, the other mixed-mode benches for 6 µs | the offset figures are read after the trim reference has settled as the port table asks, at a cost of about 800 time points |
 | The tap and settle benches run at ngspice's default reltol; offset and range at 1e-4 | at 1e-3 a threshold moves by about 2 mV, which the offset figures cannot afford but the codes of the loops can |
 | d_cosim's newtap_cosim splits its 274 outputs into ports of at most 32 bits, and decks split bridges into instances of at most 127 nodes | ngspice's Icarus link passes 32 bits a port, and wider bridges crash (doc/failures/cosim_port_width.md) |
 | The analog power at typical is about 227 µW, against the plan's 128 µW | trim_ref takes two 20 µA branches plus its 6 µA divider, and the bias tree's PMOS diode 10 µA |

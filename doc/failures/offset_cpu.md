@@ -43,14 +43,16 @@ the port table asks for, at a cost of about 800 points.
 | ss_m40C_1v08, +10 mV, old sequence | 166 | 45,956 | 607 | 0.855 | 0.485 | 38 | 1 | 1.42 |
 | ss_m40C_1v08, +10 mV, new sequence | 103 | 29,713 | 395 | 0.855 | 0.485 | 38 | 1 | 1.42 |
 | ff_85C_1v32, -34 mV, old sequence | 228 | 61,678 | 800 | 0.625 | 1.315 | 5 | 1 | 1.21 |
-| ff_85C_1v32, -34 mV, new sequence | FF_CYCLES | FF_POINTS | FF_CPU | 0.625 | FF_RES | 5 | 1 | FF_STEP |
+| ff_85C_1v32, -34 mV, new sequence | 121 | 34,144 | 386 | 0.655 | 1.115 | 5 | 1 | 1.12 |
 
-The old run at ff_85C_1v32 had not ended in a toggle: it held code 5 while the threshold at code 6
-lay 0.105 mV below the level. The new run toggles between 5 and 6 and holds 5, and its held search
-(11 decisions about the level) gives a threshold 0.2 mV above the old one (15 decisions from 0 V),
-so at this corner the figure moves by about twice the 0.1 mV that simulator options moved it
-(doc/failures/ff_timestep_stop.md). At ss_m40C_1v08 the figures are equal to the last digit. The
-cause of the 0.2 mV at ff_85C_1v32 is open.
+At ss_m40C_1v08 the figures are equal to the last digit. The old run at ff_85C_1v32 had not ended
+in a toggle: it held code 5 while the threshold at code 6 lay 0.105 mV below the level. The new run
+toggles between 5 and 6 and holds 5, but its thresholds at codes 5 and 6 lie 0.20 and 0.11 mV above
+the old ones, so the residual is 0.2 mV smaller, twice the 0.1 mV that simulator options moved a
+threshold at this corner (doc/failures/ff_timestep_stop.md). A run with the 6 µs start-up gave
+1.105 mV, so the trim reference's settling is not the cause; the searches (11 decisions about the
+level against 15 from 0 V) and the history of the code before them differ, and which of them moves
+the threshold is open. before_mv moved by 0.03 mV with the later start of the search at code 32.
 
 The CPU time of a run now depends on how far the lock starts from its pair. The 60 mismatch runs
 at +10 mV, whose codes lie near 32, are the ones that gain most; a lock that lands three codes from
