@@ -83,7 +83,7 @@ power-up: deps
 # drawn core, for signoff/newtap_core.toml
 # The estimated wire loads (cparasitic) of slicer.sp and trim_dac.sp are ideal capacitors that
 # LVS refuses, so LVS reads a copy without them until the drawn blocks drop them.
-LVS_SPICE := $(addprefix build/spice/,slicer_trim.sp slicer.sp trim_dac.sp trim_units.sp)
+LVS_SPICE := $(addprefix build/spice/,slicer_trim.sp slicer.sp trim_dac.sp)
 
 .PHONY: layout
 layout: build/gds/slicer_trim.gds $(LVS_SPICE)

@@ -26,8 +26,8 @@ Md5   doneb clkb  avdd  pmos 0.5 0.13 1
 Md6   doneb done  avdd  pmos 0.5 0.13 1
 Md7   doneb clkb  nd2   nmos 0.5 0.13 1
 Md8   nd2   done  avss  nmos 0.5 0.13 1
-Mg1   ng1   clk   avdd  pmos 2   0.13 1
-Mg2   gpq   done  ng1   pmos 2   0.13 1
+Mg2   ng1   done  avdd  pmos 2   0.13 1
+Mg1   gpq   clk   ng1   pmos 2   0.13 1
 Mg3   gpq   clk   avss  nmos 1   0.13 1
 Mg4   gpq   done  avss  nmos 1   0.13 1
 Mg5   gtl   gpq   avss  nmos 0.5 0.13 1
@@ -41,12 +41,13 @@ Mrp   p     gpq   avdd  pmos 1   0.13 1
 Mrq   q     gpq   avdd  pmos 1   0.13 1
 Meq   p     gpq   q     pmos 1   0.13 1
 Mlt   tl    gtl   avdd  pmos 2   0.13 1
+Mlz   tl    gtl   avss  nmos 0.3 0.13 1
 Mlp1  xp    xq    tl    pmos 1   0.13 1
 Mlp2  xq    xp    tl    pmos 1   0.13 1
 Mln1  xp    xq    avss  nmos 0.5 0.13 1
 Mln2  xq    xp    avss  nmos 0.5 0.13 1
-Mhp   xp    p     avss  nmos 1   0.13 1
-Mhq   xq    q     avss  nmos 1   0.13 1
+Mhp   xp    p     avss  nmos 0.5 0.13 1
+Mhq   xq    q     avss  nmos 0.5 0.13 1
 Mip   xpb   xp    avss  nmos 0.5 0.13 1
 Mjp   xpb   xp    avdd  pmos 0.5 0.13 1
 Miq   xqb   xq    avss  nmos 0.5 0.13 1
@@ -59,7 +60,7 @@ Mb1   sgnb  xqb   avdd  pmos 0.5 0.13 1
 Mb2   sgnb  sgn   avdd  pmos 0.5 0.13 1
 Mb3   sgnb  xqb   nb    nmos 0.5 0.13 1
 Mb4   nb    sgn   avss  nmos 0.5 0.13 1
-Mcd   itrim itrim nref  nmos 8   0.5  2
+Mcd   itrim itrim nref  nmos 1   0.5  1
 Mcp   p     itrim tp    nmos 1   0.5  1
 Mcq   q     itrim tq    nmos 1   0.5  1
 Msq5  tq    t5    b5    nmos 0.5 0.13 1
@@ -88,13 +89,13 @@ Min0  n0    t0    avss  nmos 0.3 0.13 1
 Mip0  n0    t0    avdd  pmos 0.5 0.13 1
 """
 
-# trim unit, four devices in series (spice/trim_units.py)
-UNIT_W, UNIT_L, UNIT_STACK = 1.0, 10.0, 4
+# trim unit, four devices in series; a group of n units is one stack n units wide in trim_dac.sp
+UNIT_W, UNIT_L, UNIT_STACK = 1.5, 10.0, 4
 
 # MIM between itrim (top plate) and nref
 CAP_W, CAP_L = 14.0, 14.0
 
-# unit groups: drain net and unit count, the order of the trim_units subcircuit
+# unit groups: drain net and unit count, as in trim_dac.sp
 GROUPS = [("nref", 16), ("tp", 1), ("tq", 1), ("b5", 32), ("b4", 16), ("b3", 8), ("b2", 4), ("b1", 2), ("b0", 1)]
 
 # unit array: real columns and rows, one dummy unit on every side
@@ -127,7 +128,9 @@ GATE_X = -0.45          # gate contact, left of the device's Activ
 TRACK_PITCH = 0.5       # Metal3 tracks of the channel, Metal2 tracks of the array
 TRACK_W = 0.24
 UNIT_PITCH_X = 10.38    # abutted devices of a unit share their source and drain
-ROW_PITCH = 3.0
+ROW_PITCH = 3.5
+JOIN_X = 1.0            # first joining track, right of a stack node
+JOIN_Y = 0.6            # joining stubs, above the unit's Activ bottom
 CHANNEL_NETS = ["nref", "tp", "tq", "b5", "b4", "b3", "b2", "b1", "b0"]
 CHANNEL_W = 0.8 + (len(CHANNEL_NETS) - 1) * TRACK_PITCH + 0.8
 
@@ -317,6 +320,38 @@ class Core:
                     bottom = y0 + (min(rows) + 1) * ROW_PITCH + 0.2
                     self.array_verticals.append((self.channel_x(col_x[c], net), net, bottom))
         self.array_keepout = [self.channel_x(col_x[c], net) for c in range(COLUMNS) for net in CHANNEL_NETS]
+        self.join_levels(nets, y0)
+
+    def join_levels(self, nets, y0):
+        """joins the stack nodes of a group's units, level by level, so LVS merges each level
+
+        Over the gate of the device above level k, each column has one Metal2 track per group and level;
+        a Metal1 stub takes every unit's level-k node to its group's track, and a Metal3 bus over the
+        bottom rows joins the group's tracks of the three columns.
+        """
+        d = self.d
+        joined = [n for n, k in GROUPS if k > 1]
+        buses = {}
+        for c in range(COLUMNS):
+            for j, net in enumerate(joined):
+                rows = [r for r in range(ROWS) if nets[(c, r)] == net]
+                if not rows:
+                    continue
+                for k in range(1, UNIT_STACK):
+                    strip = self.col_x[c] + k * UNIT_PITCH_X + 0.15
+                    tx = strip + JOIN_X + j * TRACK_PITCH
+                    by = y0 + 0.3 + ((k - 1) * len(joined) + j) * TRACK_PITCH
+                    for r in rows:
+                        y = y0 + (r + 1) * ROW_PITCH + JOIN_Y
+                        d.box("m1", strip - 0.08, y - 0.15, tx + 0.145, y + 0.15)
+                        d.via("via1", tx, y, "m1", "m2")
+                    low = min(by, y0 + (min(rows) + 1) * ROW_PITCH + JOIN_Y)
+                    top = max(by, y0 + (max(rows) + 1) * ROW_PITCH + JOIN_Y)
+                    d.box("m2", tx - 0.1, low - 0.145, tx + 0.1, top + 0.145)
+                    d.via("via2", tx, by, "m2", "m3")
+                    buses.setdefault((net, k), (by, []))[1].append(tx)
+        for (net, k), (by, xs) in buses.items():
+            d.box("m3", min(xs) - 0.145, by - TRACK_W / 2, max(xs) + 0.145, by + TRACK_W / 2)
 
     def channel_x(self, col_left, net):
         return col_left - CHANNEL_W + 0.8 + CHANNEL_NETS.index(net) * TRACK_PITCH
