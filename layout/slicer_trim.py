@@ -343,15 +343,18 @@ class Core:
                     by = y0 + 0.3 + ((k - 1) * len(joined) + j) * TRACK_PITCH
                     for r in rows:
                         y = y0 + (r + 1) * ROW_PITCH + JOIN_Y
-                        d.box("m1", strip - 0.08, y - 0.15, tx + 0.145, y + 0.15)
-                        d.via("via1", tx, y, "m1", "m2")
+                        d.box("m1", strip - 0.08, y - 0.15, tx + 0.145, y + 0.15)  # covers its via1
+                        d.via("via1", tx, y, None, None)
                     low = min(by, y0 + (min(rows) + 1) * ROW_PITCH + JOIN_Y)
                     top = max(by, y0 + (max(rows) + 1) * ROW_PITCH + JOIN_Y)
                     d.box("m2", tx - 0.1, low - 0.145, tx + 0.1, top + 0.145)
-                    d.via("via2", tx, by, "m2", "m3")
                     buses.setdefault((net, k), (by, []))[1].append(tx)
+        # the tracks cover their vias; a group in one column needs no bus
         for (net, k), (by, xs) in buses.items():
-            d.box("m3", min(xs) - 0.145, by - TRACK_W / 2, max(xs) + 0.145, by + TRACK_W / 2)
+            if len(xs) > 1:
+                d.box("m3", min(xs) - 0.145, by - TRACK_W / 2, max(xs) + 0.145, by + TRACK_W / 2)
+                for tx in xs:
+                    d.via("via2", tx, by, None, None)
 
     def channel_x(self, col_left, net):
         return col_left - CHANNEL_W + 0.8 + CHANNEL_NETS.index(net) * TRACK_PITCH

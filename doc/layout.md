@@ -4,7 +4,7 @@ The drawn core is one StrongARM slicer with its 6-bit trim DAC, the subcircuit s
 schematic. `make layout` runs layout/slicer_trim.py, which places the kit's PCells (nmos, pmos, ptap1,
 ntap1, cmim) with klayout.db and draws every wire as a straight rectangle at computed coordinates. The
 device sizes sit in one table at the top of the script, one line a device, so a size change in
-slicer.sp or trim_dac.sp is a one-line edit there. The core is 236.5 x 136.3 µm (32,225 µm²).
+slicer.sp or trim_dac.sp is a one-line edit there. The core is 236.5 x 150.8 µm (35,655 µm²).
 
 ![slicer_trim layout](plots/slicer_trim_layout.png)
 
@@ -14,12 +14,12 @@ From the bottom up the core holds:
 
 | Region | y (µm) | Content |
 |---|---|---|
-| Trim array | -1 to 86 | 81 trim units and a ring of 64 dummy units, 5 columns by 29 rows, with a ptap1 stripe under every row |
-| NMOS row | 86 to 98 | every NMOS of the slicer and of the trim DAC's cascodes, switches and inverters, on one ptap1 stripe |
-| Channel | 98 to 124 | one horizontal Metal3 track for every signal net, 0.5 µm pitch |
-| PMOS row | 124 to 128 | every PMOS, mirrored so that its gate and pins face the channel, in one NWell |
-| ntap1 stripe | 128 to 130 | avdd, ties the NWell |
-| MIM | 120 to 135, right end | XCc, 14 x 14 µm, over the free right end of the channel |
+| Trim array | -1 to 100 | 81 trim units and a ring of 64 dummy units, 5 columns by 29 rows, with a ptap1 stripe under every row; the Metal2 tracks and Metal3 buses that join the stack nodes |
+| NMOS row | 100 to 112 | every NMOS of the slicer and of the trim DAC's cascodes, switches and inverters, on one ptap1 stripe |
+| Channel | 112 to 138 | one horizontal Metal3 track for every signal net, 0.5 µm pitch |
+| PMOS row | 138 to 142 | every PMOS, mirrored so that its gate and pins face the channel, in one NWell |
+| ntap1 stripe | 142 to 144 | avdd, ties the NWell |
+| MIM | 134 to 149, right end | XCc, 14 x 14 µm, over the free right end of the channel |
 
 Every pin of a row device reaches the channel on one vertical line: Metal2 from the NMOS row, and Metal4
 from the PMOS row (through a stacked Via1 to Via3 on the pin), each with a via onto its net's track.
@@ -31,8 +31,8 @@ island that drops to the itrim track.
 
 ## Trim array
 
-A unit is four 1/10 µm devices in series. The script abuts the four PCells so that neighbouring devices
-share a source/drain region, which gives a 41.8 x 1 µm Activ strip with a gate contact on each 10 µm
+A unit is four 1.5/10 µm devices in series. The script abuts the four PCells so that neighbouring devices
+share a source/drain region, which gives a 41.8 x 1.5 µm Activ strip with a gate contact on each 10 µm
 gate and one Metal1 gate line along the row. The unit's drain is on its left end and its source,
 tied to the ptap1 stripe below, on its right end. Each of the three real columns has a channel on its
 left with one vertical Metal2 track for each of nref, tp, tq and b5 to b0. A unit's drain reaches the
@@ -63,6 +63,28 @@ A ring of dummy units surrounds the 81 units: the bottom and top rows, and one c
 Every source, drain and gate of a dummy is tied to avss, so each dummy device is shorted and LVS drops
 it. The sign-off LVS accepts these 256 dummy devices.
 
+## Joined stack nodes
+
+trim_dac.sp writes each group of n units (nref 16, b5 to b1 32 to 2) as one stack of four devices
+w = n·1.5 µm, ng = n, with internal nodes such as u51, u52 and u53. The layout draws every unit as its
+own stack and joins the three internal nodes of a group's units level by level, so that LVS merges
+the n parallel devices of each level into the schematic's one device. The single units (tp, tq, b0)
+need no joining.
+
+| Level k node (k = 1 to 3) | Drawn as |
+|---|---|
+| unit to track | Metal1 stub from the shared source/drain strip k, over the gate of the next device, Via1 |
+| track | one vertical Metal2 track for each group in each column, 0.5 µm pitch, starting 1 µm right of strip k |
+| columns | one horizontal Metal3 bus for each group and level over the bottom rows, Via2 on each column's track |
+
+A group found in one column only (b1) has no bus. The 18 tracks of a column run over the gates, so the
+joining adds no width. The array row pitch grew from 3.0 to 3.5 µm for the wider unit, which keeps the
+map, the dummy ring and the ptap1 stripes as they were.
+
+The sign-off LVS (Magic and netgen) merges the parallel drawn devices: it matches 112 devices, among
+them each group's four devices of w = n·1.5 µm, ng = n, against the 4·n drawn ones. No schematic change
+was needed.
+
 ## Input pair, P and Q
 
 The input devices XM1 and XM2 (5/2 µm) are each drawn as two 2.5/2 µm halves in the order
@@ -80,8 +102,8 @@ from them. The extracted capacitances (Magic, C only, typical corner) are:
 | Net | Total (fF) | Net | Total (fF) |
 |---|---|---|---|
 | p | 27.1 | q | 28.0 |
-| xp | 42.7 | xq | 40.6 |
-| tp | 60.3 | tq | 60.8 |
+| xp | 46.4 | xq | 43.7 |
+| tp | 63.0 | tq | 62.6 |
 
 P and Q couple to each other by 12.0 fF, most of it along their tracks. The remaining 0.8 fF between P
 and Q comes mostly from inn, which couples 2.0 fF to P and 2.8 fF to Q. The schematic's estimated wire
@@ -115,11 +137,11 @@ track, avss on the NMOS row's ptap1 stripe and avdd on the ntap1 stripe, both in
 | Check | Result |
 |---|---|
 | DRC, the kit's KLayout deck, one thread | no violation (density and antenna rules not run) |
-| LVS, Magic and netgen | match, 256 shorted dummy devices dropped |
-| Extraction | C only, 2.17 pF of wiring in all (slicer_trim.wiring_fF), most of it on nref and avss in the array |
+| LVS, Magic and netgen | match, 112 devices and 14 ports, 256 shorted dummy devices dropped |
+| Extraction | C only, 3.19 pF of wiring in all (slicer_trim.wiring_fF), most of it on nref and avss in the array; 100 to 130 fF on each joined node of b3 to b5 |
 | LU.b and wide-line spacing (layout/layout_rules.py) | no violation |
-| Planted fault: b1 and b2 unit counts swapped in the map | caught by LVS |
-| Area | 32,225 µm² (236.5 x 136.3 µm) |
+| Planted fault: b1 and b2 unit counts swapped in the map | caught by LVS (b2 levels drawn W = 3 µm against 6 µm) |
+| Area | 35,655 µm² (236.5 x 150.8 µm) |
 
 LVS reads a copy of the schematic made by `make layout` without the `cparasitic` wire loads of slicer.sp
 and trim_dac.sp. The sign-off's LVS refuses ideal elements, and these loads stand for the wiring that the
@@ -127,6 +149,8 @@ layout now draws. The copy goes once the loads are removed from the two schemati
 
 ## Not done yet
 
+- The range bench has not run on this layout, with 1.5/10 units, joined stack nodes and the new slicer
+  (XMlz, XMhp and XMhq 0.5 µm, done on top of ng1); the figures below are from the previous layout.
 - The row core_trim_range is not met yet. Its range bench ran once on the first extraction, at
   typ_27C_1v20 only, when P and Q carried 40.3 and 47.4 fF: the thresholds at codes 0 and 63 were
   -97.1 and -1.4 mV (the schematic gives -46.6 and +46.7 mV), so the whole range moved by -49 mV, with a
@@ -143,6 +167,7 @@ layout now draws. The copy goes once the loads are removed from the two schemati
 | first layout (P 40.3 fF, Q 47.4 fF) | -97.1 | -1.4 | -1.4 | 2.08 | 3.20 |
 | rebalanced layout (P 27.1 fF, Q 28.0 fF) | -53.0 | 35.8 | 35.8 | 1.38 | 0.46 |
 - The tail mirror XMtd and XMt (40/2 µm, four fingers each) are placed side by side, not interleaved.
-- The trim units' Metal1 gate lines and the array's ptap1 stripes make nref and avss large nets (1.2 and
-  1.3 pF in the extraction), which is harmless on bias nets but has not been simulated.
+- The trim units' Metal1 gate lines and the array's ptap1 stripes make nref and avss large nets (1.48 and
+  1.54 pF in the extraction), which is harmless on bias nets but has not been simulated, nor have the
+  100 to 130 fF that the joining adds on each stack node of b3 to b5.
 - No LEF is written, and the density and antenna rules are not run.
