@@ -2,7 +2,9 @@ Design review
 =============
 
 The plan went through a design review before any design work, and a second reading of the
-plan added three cases (DR9 to DR11). The review of the first cut added DR12 to DR17. Each row gives the failing case, its
+plan added three cases (DR9 to DR11). The review of the first cut added DR12 to DR17, and a
+review of the new trim_ref, by one reviewer given only the specification and the circuit, added
+DR18 to DR24 (DC runs of its own; no clocked runs). Each row gives the failing case, its
 severity, the fix now in the design, and the bench or run that covers it. "Covered" means the
 named bench runs in CI and prints the figure; "not yet" means the part that would show it is
 still on the pending list (signoff/pending).
@@ -131,15 +133,22 @@ still on the pending list (signoff/pending).
      - The offset run at ff_85C_1v32 seed 3 and the tap run at ff_85C_1v32 stop with 'timestep
        too small'.
      - residual_offset and adapt_rate unproven at ff
-     - Not mended yet; the cause is being looked for at the stalled node.
-     - offset and tap benches at ff_85C_1v32; not yet (on the pending list)
+     - Not mended at its cause. With `set ngdebug` the stop shows a NaN at every node of the
+       Newton solution, so a device evaluation returns NaN; the solver is not the cause (KLU
+       stops the same). Two slicer nodes that floated at 0.2 to 0.4 V through reset are now held:
+       the latch tail (a pull-down on gtl) and ng1 (the done PMOS moved onto avdd); with either
+       held, the old seed-3 run completes. A range run at ff, -40 C with wcs rppd still stops
+       (node ct, the tail switch's source, while the tail is cut). doc/failures/ff_timestep_stop.md.
+     - offset, range and tap benches at ff_85C_1v32 and the crossing rows; runs that stop are
+       on the pending list
    * - DR16
      - The clocked centre step is 7.5% above the static one at ss_m40C_1v08.
      - eats the step window
-     - Not mended yet. `make power-up` shows that at ss only, P and Q fall to 0.27 V after the
-       decision and the loaded trim cascode leaves saturation (doc/failures/slicer_ss_step.md),
-       the first candidate.
-     - range bench step_ratio at every corner; misses at ss_m40C_1v08 (on the pending list)
+     - The latch stage's inputs (XMhp, XMhq) are 0.5 µm, so the latch trips at a higher P and
+       Q, before the trim cascodes leave saturation. Steering the trim current to avdd after the
+       decision (1.007 on the old units) is recorded as the next step
+       (doc/failures/slicer_ss_step.md).
+     - range bench step_ratio at every corner and at the crossing rows; covered
    * - DR17
      - The 20-seed lock ran on +10 mV only, so the lower half of the array was never held over
        seeds.
@@ -149,3 +158,54 @@ still on the pending list (signoff/pending).
        residual_offset_minus_34mv), and `make offset-sweep` runs -10 mV over 20 seeds at
        ss_m40C_1v08 into doc/offset_sweep.md.
      - offset bench; covered
+   * - DR18
+     - Review of the ratiometric trim_ref: over 54 DC crossings the centre step (2·Iu/gm, DC
+       proxy scaled to the clocked step) spans 1.343 to 1.553 mV, lowest at ss, -40 C, 1.08 V:
+       the 31/32 carry (-4.3%), replica against slicer gm (-3.4%), the 1:5.5 output mirror at
+       0.25 V against its diode at 0.65 V (-2.7%).
+     - degrades the step window
+     - Open. The clocked range bench gives 1.38 mV at ss_m40C_1v08 and 1.405 mV with bcs rppd.
+       Proposed: the output mirror at its diode's drain voltage (cascode), the pair's drains
+       higher at low supply.
+     - range bench at the corners and crossing rows
+   * - DR19
+     - Per-die spread of the step gain: σ 2.35% from trim_ref, the bias mirrors and the tail
+       (20 seeds, DC), and about 6% of a step at the 31/32 carry from the unit σ.
+     - degrades the step window over mismatch; the centre-step rows run on the nominal draw only
+     - Open. Proposed: judge the window on the mean step (range/63) or away from the main carry,
+       or thermometer-coded top bits; a replica four times larger halves the 2.35%.
+     - not yet: no row judges the centre step over seeds
+   * - DR20
+     - The cancellation rests on ibias being a V/R current of the rppd type, which the
+       specification does not state. With a constant 10 µA the centre step spans 1.31 to 1.67 mV
+       over the rppd corners and temperature at tt (DC proxy); an rhigh or rsil bias resistor
+       moves it ±15 to 20% over temperature.
+     - blocks the step window if ibias is of another type
+     - The port table states the V/R rppd type; the specification's port table does not yet.
+     - port table; request to the owner of the specification
+   * - DR21
+     - Power: trim_ref and its two 20 µA bias branches draw 68.7 µA at typical, a third of the
+       250 µW row.
+     - threatens the power row
+     - Open. Proposed: the replica's diode and sink at 5 µA mirrored 1:4, Rdv fed with 10 µA
+       and doubled, the divider four times higher in resistance.
+     - tap bench power at typical
+   * - DR22
+     - At codes 0 and 63 one cascode carries 64 units against the cascode diode's 16: at ff,
+       85 C, 1.08 V the DAC delivers 61.0 to 61.4 of 64 units (DC).
+     - degrades the range ends slightly
+     - Open; the range rows hold (about ±44 mV there in the clocked bench).
+     - range bench crossing row at ff, 1.08 V
+   * - DR23
+     - The replica's common mode comes from the avdd/2 divider and the slicer's from its input;
+       ±46 mV on gb moves the step by ∓2%.
+     - degrades the step window with the input common mode
+     - Open. Proposed: take gb from the slicer inputs' common mode, or state the common mode.
+     - not yet
+   * - DR24
+     - The trim units settle within 1% 9.5 µs (ss, -40 C) to 12 µs (ff, 85 C) after a 2 µs
+       supply ramp, through their gate capacitance on nref.
+     - threatens the reset time of the port table
+     - The port table now asks for 15 µs of reset after power-up; `make power-up` is not rerun on
+       the present units, and the range, settle and tap benches still hold reset for 6 µs.
+     - not yet

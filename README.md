@@ -106,7 +106,7 @@ CI runs `.ci/run`, which installs what it uses and calls `make test`.
 | ep, en, gp, gn | input | error and gradient, common mode avdd/2, 10 to 20 mV peak at 1.9 MHz, 1 kΩ source on each side |
 | ibias | input | 10 µA into the IP at typical, a V/R current of the rppd type: the SoC's bias generator puts its reference voltage across an rppd resistor, so ibias follows the rppd sheet resistance (about ±10% over the resistor corners) and its temperature coefficient; the trim step depends on that |
 | clk | input | 20 MHz, 50% duty; the slicers decide at the falling edge, the logic registers on the rising edge |
-| rst_n | input | asynchronous assert, synchronous release; hold it low for at least 7 µs after avdd has ramped, while the trim reference settles |
+| rst_n | input | asynchronous assert, synchronous release; hold it low for at least 15 µs after avdd has ramped, while the trim units settle on their reference (9.5 to 12 µs in the review's transient, design review DR24) |
 | enable | input | 1 adapts, 0 holds every counter |
 | speed | input | 0 fast (one DAC step a cycle), 1 slow (six more low bits, every time constant 64 times longer) |
 | sgn_e, sgn_g | output | sliced signs |
@@ -151,6 +151,28 @@ Icarus, built by `make cosim`.
 
 Circuit details are in the comments beside the devices, the design review in
 doc/design_review.rst, and each design failure met on the way in doc/failures/.
+
+## Layout of the core
+
+![slicer_trim layout](doc/plots/slicer_trim_layout.png)
+
+`make layout` draws the core slicer_trim with layout/slicer_trim.py (klayout.db and the kit's
+PCells), 236.5 x 150.8 µm. From the bottom up: the trim array, the NMOS row of the slicer and
+the DAC's cascodes, switches and inverters, a Metal3 routing channel with one track a net, and
+the PMOS row with its ntap1 stripe; the MIM of the cascode gates sits over the free end of the
+channel. Matching:
+
+| Part | How it is drawn |
+|---|---|
+| input pair | each device as two halves, dummy M1 M2 M2 M1 dummy, common-centroid |
+| P and Q | their devices drawn as mirror images about the pair's centre, on neighbouring Metal3 tracks of one length (27.1 and 28.0 fF extracted) |
+| trim units | every unit its own four-device stack, 3 x 27 slots, common-centroid by bit (every group's centroid on the centre slot), a ring of dummy units; each group's stack nodes joined level by level, so LVS merges them into the schematic's stacks |
+| ties | a ptap1 stripe under every unit row and under the NMOS row, so no N+ area lies more than about 11 µm from a tie |
+
+signoff/newtap_core.toml runs DRC, LVS and extraction on it (all pass, run P below);
+layout/layout_rules.py measures LU.b and the wide-line spacing on the GDS. The benches still
+simulate the schematic: the layout key is not in signoff/newtap.toml yet, since the extracted
+core, with every unit drawn, takes about 45 CPU minutes a range run. Details in doc/layout.md.
 
 ## Benches
 
@@ -219,9 +241,9 @@ The design follows NEWTAP architecture, with these changes.
 | The slicer's latch is a separate clocked stage driven by P and Q (double tail), not the StrongARM's own cross-coupled pair | with a 20 µA tail the StrongARM decided only when P and Q had fallen to about 0.3 V, where the trim current no longer flows, and the range was ±21 mV against ±48 mV static (doc/failures/slicer_late_decision.md) |
 | Input pair 5/2 µm rather than L near 1 µm | the same gm/Id with 40 mV more tail headroom at ss_m40C_1v08 |
 | The slicer ends its own evaluation and precharges P and Q once decided | a trim unit drain pulled to 0 V took tens of ns to recover (doc/failures/trim_unit_drains.md) |
-| A trim bit is one kit device with m = 2^k | its mismatch draw is that of the bit's summed area, which is what the step budget assumes |
-| trim_ref's ΔV is I·R from itr_b plus a share of avdd from an rppd divider that sets its common mode | the divider's share partly cancels the ±10% rppd spread at ss and ff |
-| The trim reference needs up to 6.8 µs after the supply ramp to come within 1% (5.6 / 4.6 / 6.8 µs at typ / ss / ff, `make power-up`, doc/power_up.md), so the port table asks for 7 µs of reset; the tap, settle and range benches hold the clock in reset for 6 µs, so at ff_85C_1v32 their first cycles run before the last 1% has settled | the reference gate carries about 10 pF |
+| A trim bit is one stack of four devices 2^k units wide (w = 2^k·1.5 µm, ng = 2^k), not 2^k separate stacks; the layout draws every unit and joins each group's stack nodes | 81 separate stacks made a range run take over 20 minutes; a stack 2^k units wide draws within 1% of σ of separate units (doc/failures/trim_unit_instances.md) |
+| ibias is a V/R current of the rppd type, and trim_ref's ΔV is a copy of it through an rppd resistor alone | a share of avdd or a constant ibias left the step follow the supply or the sheet resistance, wider than its window (design review DR12) |
+| The port table asks for 15 µs of reset after power-up; the tap, settle and range benches hold the clock in reset for 6 µs, so their first cycles run before the trim units have settled | the trim units settle within 1% in 9.5 to 12 µs through their gate capacitance (the trim_ref review's transient, DR24); `make power-up` (doc/power_up.md) ran on the earlier 0.5/40 units, 4.6 to 6.8 µs |
 | Every mirror of the bias tree and the weight DAC is a self-cascode | no cascode bias line is needed, and an output holds to avdd - 0.26 V |
 | Each sign is loaded by a kit buffer in place of the capture flip-flop | the flip-flop's floating internal nodes stopped runs with 'timestep too small' |
 | The logic's thermometer lines drive the weight DAC from the XSPICE bridges (100 ps edges); the trim codes pass through kit buffers | 254 kit buffers would double the devices of the tap bench |
@@ -230,7 +252,7 @@ The design follows NEWTAP architecture, with these changes.
 | The offset bench holds the clock in reset for 10 µs, the other mixed-mode benches for 6 µs | the offset figures are read after the trim reference has settled as the port table asks, at a cost of about 800 time points |
 | The tap and settle benches run at ngspice's default reltol; offset and range at 1e-4 | at 1e-3 a threshold moves by about 2 mV, which the offset figures cannot afford but the codes of the loops can |
 | d_cosim's newtap_cosim splits its 274 outputs into ports of at most 32 bits, and decks split bridges into instances of at most 127 nodes | ngspice's Icarus link passes 32 bits a port, and wider bridges crash (doc/failures/cosim_port_width.md) |
-| The analog power at typical is about 227 µW, against the plan's 128 µW | trim_ref takes two 20 µA branches plus its 6 µA divider, and the bias tree's PMOS diode 10 µA |
+| The analog power at typical is near 230 µW, against the plan's 128 µW | trim_ref takes two 20 µA branches plus its 6 µA divider, and the bias tree's PMOS diode 10 µA (DR21) |
 
 ## Repository
 

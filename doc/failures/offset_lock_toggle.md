@@ -30,3 +30,15 @@ The deck checks that the 14 cycles before the hold hold two adjacent codes with 
 and that the held code is one of them, and fails the run otherwise or when the logic reports no
 toggle. The Icarus bench tests/sv/offset_lock_tb.sv covers every target pair from code 32, with and
 without a one-cycle lag of the applied code, and a level beyond the range that must be reported.
+
+## In the whole run
+
+The first whole run of the new sequence (run P, `signoff run signoff/newtap.toml` on the present
+netlists) failed the deck's toggle check in 6 of its 69 runs: ff_85C_1v32 seeds 7, 13 and +34 mV,
+ss_m40C_1v08 +34 mV and typ_27C_1v20 seed 14 ended with one change in the 14 cycles before the
+hold (codes c and c+1), and ff_85C_1v32 seed 9 held code 63 with no change, its threshold at
+code 63 (+8.89 mV) still below the +10 mV level. The logic's end of lock (a step to a neighbour and
+back) and the deck's check (two changes in 14 cycles) do not agree, and the seed-9 case is a slicer
+whose offset before trim (-39.7 mV at code 32) leaves the +10 mV level outside the trim range
+(doc/failures/offset_before_trim_spread.md). Open: the end of lock and the check are to be made one
+rule, and the cases stay failed runs on the pending list meanwhile.
