@@ -156,7 +156,7 @@ still on the pending list (signoff/pending).
      - One offset deck with a level parameter. CI runs -10 mV, +34 mV and -34 mV once at every
        corner (rows residual_offset_negative, residual_offset_34mv,
        residual_offset_minus_34mv), and `make offset-sweep` runs -10 mV over 20 seeds at
-       ss_m40C_1v08 into doc/offset_sweep.md.
+       ss_m40C_1v08 into doc/offset_sweep.md (run on the earlier trim units; not rerun).
      - offset bench; covered
    * - DR18
      - Review of the ratiometric trim_ref: over 54 DC crossings the centre step (2·Iu/gm, DC

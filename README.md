@@ -33,44 +33,43 @@ means that everything that failed is listed in signoff/pending, which CI prints.
 
 ## Results
 
-Figures are from the schematic with the kit's estimated wire loads; no layout is drawn yet.
-Runs: **C2** is `.ci/run` (`make test`) on a clean clone, run to the end (SIGNOFF OPEN, exit 0,
-55 minutes), of the sources as they were before the `make power-up` benches and these notes were
-added, which change no bench that CI runs. **C** and **S** are the earlier clean-clone and `signoff sim`
-runs on the first cut, whose figures C2 repeats where the bench did not change. **R** is
-`signoff sim signoff/newtap.toml range --corner NAME` at each corner on the present netlists (trim units
-as separate stacks, latch inputs 0.5 um, latch tail and ng1 held through reset); the other rows were
-not rerun on them. **S2** is
-`signoff sim signoff/newtap.toml offset --corner ss_m40C_1v08 --at level=-0.034`, whose 20 seeds
-gave a worst residual of 1.575 mV. Mismatch rows give the worst of 20 seeds.
+Figures are from the schematic with the kit's estimated wire loads: the core is drawn and passes
+DRC, LVS and extraction, but the benches do not simulate its extracted netlist yet. Run **P** is
+`signoff run signoff/newtap.toml` on the sources of commit 2d1efe9 (later commits change only docs),
+47 minutes on 8 cores; the clean-clone CI run of the same sources is **C3**. Mismatch rows give the
+worst of the 20 seeds that have a figure. **sweep** and **power-up** are earlier make targets, run on
+the netlists before the present trim units and trim_ref.
 
 | Row | Limit | typ_27C_1v20 | ss_m40C_1v08 | ff_85C_1v32 | Run | Status |
 |---|---|---|---|---|---|---|
-| residual_offset (mV, 20 seeds) | ≤ 2.0 | 1.445 | 1.335 | 1.605, seed 3 void | C2 | pending: one run stops with 'timestep too small' |
-| residual_offset_1mv, stretch | ≤ 1.0 | 1.445 | 1.335 | 1.605 | C | stretch, missed |
-| offset_before_trim (mV, 20 seeds) | reported | -8.3 to 12.9 | -8.3 to 12.8 | -11.9 to 13.3 | C | reported |
-| largest_local_step (mV, 20 seeds), project | ≤ 1.9 | 1.63 | 1.80 | 1.67, seed 3 void | C2 | pending with residual_offset; step from the held code towards the input |
-| residual_offset_negative (mV), project | ≤ 2.0 | 0.425 | 0.575 | 0.995 | C2 | met |
-| residual_offset_34mv (mV), project | ≤ 2.0 | 0.645 | 0.965 | 0.115 | C2 | met |
-| -10 mV lock over 20 seeds (`make offset-sweep`, doc/offset_sweep.md) | residual ≤ 2.0, local step ≤ 1.9 | | 1.265, step 1.70 | | sweep | met, recorded outside CI |
-| residual_offset_minus_34mv (mV), project | ≤ 2.0 | 0.755 | 0.405, 1.575 over 20 seeds (S2) | 0.165 | C2, S2 | met |
-| trim_range_low (mV) | ≤ -40 | -46.88 | -46.24 | -40.80 | R | met; 0.8 mV margin at ff |
-| trim_range_high (mV) | ≥ 40 | 47.20 | 46.92 | 41.60 | R | met |
-| trim_centre_step (mV), project | 1.30 to 1.60 | 1.515 | 1.495 | 1.37 | R | met |
-| trim_step_against_reference, project | 0.95 to 1.05 | 1.013 | 1.040 | 1.041 | R | met at the three corners; crossings not run |
-| trim_step_compression, project | ≤ 1.05 | 1.003 | 0.990 | 0.978 | R | met |
-| settle_e (cycles) | ≤ 200 | 56 | 56 | 56 | S | met |
-| settle_g (cycles) | ≤ 200 | 71 | 73 | 73 | S | met |
-| wdac_dnl (LSB, 20 seeds) | ≤ 0.5 | 0.078 | 0.094 | 0.067 | S | met |
-| wdac_monotonic (LSB, 20 seeds) | ≥ 0 | 0.922 | 0.906 | 0.933 | S | met |
-| wdac_inl (LSB, 20 seeds), stretch | ≤ 0.5 | 0.335 | 0.406 | 0.287 | S | stretch |
-| wdac_full_scale_at_045 (µA), project | 19 to 21 | 20.09 (19.72 to 20.55 over seeds) | | | S | met |
-| wdac_compliance (%), project | ≤ 2 | 0.25 | 0.13 | 0.52 | S | met |
-| adapt_rate (codes/cycle); adapt_rate_typical, project, at typical alone | ≥ 0.8 | 0.887 | 0.907 | void | S | met at typ and ss; pending at ff: the run stops with 'timestep too small' |
-| tap_top_code, project | ≥ 127 | 127 | 127 | void | S | pending at ff, as adapt_rate |
-| tap_bottom_code, project | ≤ 0 | 0 | 0 | void | S | pending at ff, as adapt_rate |
-| full_scale (µA) | 19 to 21 | 19.98 | | | S | met |
-| power (µW) | ≤ 250 | 228.0 | | | S | met |
+| residual_offset (mV, 20 seeds) | ≤ 2.0 | 1.425 (18 of 20) | 1.365 | 1.295 (15 of 20) | P | pending: 3 runs stop with 'timestep too small' (DR15), 3 fail the bench's toggle check, 1 (ff seed 9) holds code 63 below the level |
+| residual_offset_1mv, stretch | ≤ 1.0 | | | | P | stretch, not measured (the same 7 runs) |
+| offset_before_trim (mV, 20 seeds) | reported | -22.4 to 10.6 | -12.0 to 7.0 | -39.7 to 22.0 | P | reported; twice as wide as before (doc/failures/offset_before_trim_spread.md) |
+| largest_local_step (mV, 20 seeds), project | ≤ 1.9 | 1.59 | 1.51 | 1.66 | P | pending with residual_offset |
+| residual_offset_negative (mV), project | ≤ 2.0 | 1.045 | 0.085 | 0.115 | P | met |
+| residual_offset_34mv (mV), project | ≤ 2.0 | 0.655 | void | void | P | pending: the lock fails the bench's toggle check at ss and ff |
+| residual_offset_minus_34mv (mV), project | ≤ 2.0 | 0.715 | 1.115 | 0.575 | P | met |
+| trim_range_low (mV) | ≤ -40 | -44.80 | -42.56 | -45.12 | P | met |
+| trim_range_high (mV) | ≥ 40 | 45.60 | 43.48 | 46.08 | P | met |
+| trim_centre_step (mV), project | 1.30 to 1.60 | 1.47 | 1.38 | 1.55 | P | met |
+| trim_step_against_reference, project | 0.95 to 1.05 | 1.012 | 1.035 | 1.030 | P | met |
+| trim_step_compression, project | ≤ 1.05 | 1.034 | 1.014 | 0.981 | P | met |
+| crossing ff, 1.08 V: low / high / centre step / ratio / compression, project | as above, step 1.33 to 1.60 | | | -44.00 / +45.12 / 1.49 / 1.015 / 1.040 | P | met |
+| crossing ss, rsh_rppd 234: low / high / centre step / ratio / compression, project | as above | | -42.72 / +43.80 / 1.405 / 1.0499 / 0.989 | | P | met; rsh_sim 230.4 Ω/sq |
+| crossing ff, -40 C, rsh_rppd 286, project | as above | | | void | P | pending: 'timestep too small' at node ct (DR15) |
+| settle_e (cycles) | ≤ 200 | 56 to 59 over the corners | | | P | met |
+| settle_g (cycles) | ≤ 200 | 68 to 196 over the corners, 196 at ss | | | P | met, 2% margin at ss |
+| wdac_dnl (LSB, 20 seeds) | ≤ 0.5 | 0.097 worst (ss) | | | P | met |
+| wdac_monotonic (LSB, 20 seeds) | ≥ 0 | 0.903 worst (ss) | | | P | met |
+| wdac_inl (LSB, 20 seeds), stretch | ≤ 0.5 | 0.421 worst (ss) | | | P | stretch, met |
+| wdac_full_scale_at_045 (µA), project | 19 to 21 | 20.09 | | | P | met |
+| wdac_compliance (%), project | ≤ 2 | 0.12 to 0.50 over the corners | | | P | met |
+| adapt_rate (codes/cycle); adapt_rate_typical, project | ≥ 0.8 | 0.887 | 0.887 | 0.887 | P | met at every corner |
+| tap_top_code / tap_bottom_code, project | 127 / 0 | 127 / 0 | 127 / 0 | 127 / 0 | P | met |
+| full_scale (µA) | 19 to 21 | 19.98 | | | P | met |
+| power (µW) | ≤ 250 | 227.1 | | | P | met |
+| core_trim_range (mV), drawn core | ≥ 40 | 35.8 on an earlier layout | | | outside CI | pending: the extracted range bench is not in CI (45 CPU minutes a run) |
+| -10 mV lock over 20 seeds (`make offset-sweep`) | residual ≤ 2.0 | | 1.265, step 1.70 | | sweep | earlier netlists; not rerun |
 | cutoff_slow_10mv, cutoff_slow_20mv, mse_improvement, model_agreement | model | | | | | pending: model not built |
 | logic_bench, logic_reset, flow_* | logic | | | | | pending: not built |
 
@@ -201,30 +200,29 @@ sample the recorded codes once a cycle; the DAC linearity from scripts/wdac_line
 
 ## CPU time
 
-ngspice's analysis time, one thread a run, on this 8-core machine with other runs beside it.
-The tap bench is the longest single run; signoff runs up to eight runs at once.
+ngspice's analysis time, one thread a run, on this 8-core machine; signoff runs up to eight runs
+at once.
 
-| Bench | Runs in CI | CPU minutes in all (C2) |
-|---|---|---|
-| offset | 20 seeds × 3 corners at +10 mV, and -10, +34, -34 mV once a corner | 192.6 for 69 runs |
-| range | 3 | 11.0 |
-| settle | 3 | 31.2 |
-| tap | 3 | 47.5 |
-| wdac | 20 seeds × 3 corners | 44.9 for 63 runs |
-| all | 141 | 327.2, 55 minutes of CI on 8 cores |
+| Bench | Runs in CI | CPU minutes, run P | CPU minutes, run C2 (before) |
+|---|---|---|---|
+| offset | 20 seeds × 3 corners at +10 mV, and -10, +34, -34 mV once a corner | 164.4 for 69 runs | 192.6 for 69 runs |
+| range | 3 corners and 3 crossings | 34.0 for 6 runs | 11.0 for 3 runs |
+| settle | 3 | 45.8 | 31.2 |
+| tap | 3 | 63.4 | 47.5 |
+| wdac | 20 seeds × 3 corners, one DC sweep a run | 18.2 for 63 runs | 44.9 for 63 runs |
+| all | 144 | 325.7, 47 minutes on 8 cores | 327.2, 55 minutes |
 
-The specification's 30-minute aim is missed: CI took 55 minutes in run C2, inside CI's 120
-minutes, with a few other single-core runs on the machine during its first half hour. `make test`
-prints the table of every bench after each run (scripts/bench_minutes.py).
+signoff/newtap_core.toml adds DRC, LVS, extraction and the planted layout fault, about a minute;
+it simulates nothing yet. The specification's 30-minute aim is missed (pending list); the
+75-minute budget of both configurations and CI's 120 minutes hold. `make test` prints the table of
+every bench after each run (scripts/bench_minutes.py).
 
-The table predates the 324-device trim DAC, which made every slicer run slower: one offset run at
-the nominal draw took 607 s at ss_m40C_1v08 (+10 mV) and 800 s at ff_85C_1v32 (-34 mV). The offset
-bench now locks until the code toggles and stops when its last search is done, which brought those
-runs to 395 s and 386 s, with the same figures at ss_m40C_1v08 and a residual 0.2 mV smaller at
-ff_85C_1v32, where the old run had stopped one code short of its toggle (doc/failures/offset_cpu.md), and
-the wdac bench sweeps its codes in one DC analysis, 14 to 22 s a run against 73 to 82 s, with the
-same currents to 2.4 pA. No whole CI run has been made since, and the 69 offset runs still take
-several CPU hours, so CI's CPU time is on the pending list.
+Every group of trim units is one stack in the simulated netlist: with 81 separate stacks a range
+run took over 20 minutes and a settle run over 40 (doc/failures/trim_unit_instances.md). The
+offset bench now locks until the code toggles and stops when its last search is done (about 40%
+fewer time points a run, doc/failures/offset_cpu.md), and the wdac bench sweeps its codes in one DC
+analysis, with the same currents to 2.4 pA. A range, settle or tap run takes 33 to 54% longer
+than in run C2; where that time goes was not measured.
 
 The tap and settle sequences have no slack to cut. The anti-phase window of the tap bench is 150
 cycles for 127 codes, which a weight at the row's limit of 0.8 codes a cycle would need 159 cycles
