@@ -109,8 +109,8 @@ still on the pending list (signoff/pending).
        simulated (rsh_sim) and ibias.
      - range bench at the three corners and as crossing rows: ff at 1.08 V; ss with
        rsh_rppd = 234; ff at -40 C with rsh_rppd = 286, with rows on rsh_sim that show the
-       parameter arrived; covered. The review of the new trim_ref by a second reviewer is not done
-       yet (pending list).
+       parameter arrived; covered at ff 1.08 V and ss with bcs rppd; the fast and cold crossing
+       stops (DR15). The review of the new trim_ref is rows DR18 to DR24.
    * - DR13
      - Trim units written with m share one width draw, and the unit σ is about 1.25%.
      - blocks residual_offset over mismatch
