@@ -36,7 +36,7 @@ means that everything that failed is listed in signoff/pending, which CI prints.
 Figures are from the schematic with the kit's estimated wire loads: the core is drawn and passes
 DRC, LVS and extraction, but the benches do not simulate its extracted netlist yet. Run **P** is
 `signoff run signoff/newtap.toml` on the sources of commit 2d1efe9 (later commits change only docs),
-47 minutes on 8 cores; the clean-clone CI run of the same sources is **C3**. Mismatch rows give the
+47 minutes on 8 cores. **C3** is `.ci/run` on a clean clone of commit 2d1efe9 with an empty HOME: pytest 81 passed, SIGNOFF OPEN for both configurations, exit 0, 45 minutes, with every row's text equal to run P's. Mismatch rows give the
 worst of the 20 seeds that have a figure. **sweep** and **power-up** are earlier make targets, run on
 the netlists before the present trim units and trim_ref.
 
