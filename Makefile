@@ -113,10 +113,10 @@ passives_bcs_ss_args := range --corner ss_m40C_1v08 --at rsh_rppd=234 --at cap_c
 crossings: deps cosim
 	@mkdir -p build/crossings; status=0; \
 	{ echo "# Crossings of the corners"; echo; \
-	  echo "Written by \`make crossings\` on the schematic. Each section is one \`signoff sim\` command, its exit status and all that it printed, failures included. The range bench holds the slicer, its trim DAC, trim_ref and the bias tree, and the wdac bench the weight DAC. The passives crossings run the range bench alone, since the weight DAC has no rppd or MIM; the range bench prints the sheet resistance and MIM capacitance per area that it simulated."; \
+	  echo "Written by \`make crossings\` on the schematic. Each section is one \`signoff sim\` command on benches/crossings.toml (the range and wdac benches with the centre step, step ratio, compression and compliance rows, and the trim range rows of the specification), its exit status and all that it printed, failures included. The range bench holds the slicer, its trim DAC, trim_ref and the bias tree, and the wdac bench the weight DAC. The passives crossings run the range bench alone, since the weight DAC has no rppd or MIM; the range bench prints the sheet resistance and MIM capacitance per area that it simulated."; \
 	} > doc/crossings.md; \
 	$(foreach crossing,$(CROSSINGS), \
-	  command="signoff sim signoff/newtap.toml $($(crossing)_args) --samples 0 -j $(SWEEP_JOBS)"; \
+	  command="signoff sim benches/crossings.toml $($(crossing)_args) --samples 0 -j $(SWEEP_JOBS)"; \
 	  echo "== $(crossing): $$command"; \
 	  result=0; $$command --out build/crossings/$(crossing) > build/crossings/$(crossing).log 2>&1 || result=$$?; \
 	  [ $$result -eq 0 ] || status=1; \

@@ -12,10 +12,10 @@ NEWTAP offset loop, residual slicer offset after a lock on a DC level
 .param level=10m
 
 * The deck starts the search at code 32 (13 decisions over +-40.96 mV) and the lock at cycle 18.
-* The bench logic runs the rest and is done by cycle 290 however long the lock takes, since it
-* gives the lock at most 240 cycles and reports one that has not toggled by then. The run stops
+* The bench logic runs the rest and is done by cycle 350 however long the lock takes, since it
+* gives the lock at most 300 cycles and reports one that has not toggled by then. The run stops
 * when it is done.
-.param tclk=10u tcyc=50n nwide=13 ncycles=296
+.param tclk=10u tcyc=50n nwide=13 ncycles=356
 .csparam tclk={tclk}
 .csparam nwide={nwide}
 .csparam half={dvdd/2}

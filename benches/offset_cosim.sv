@@ -4,9 +4,10 @@
 // sequence after the lock starts. The deck starts the search at code 32 itself
 // (start, +-40.96 mV) and then raises go. From go the logic runs fast mode, passes
 // the speed request at a turn of the trim code, and in slow mode waits until the
-// code has stepped to a neighbour and back (a true toggle). It then holds, searches
-// the held threshold over +-10.24 mV about the level (near), bumps the code by one
-// towards the input and searches again, and raises done, which stops the clock.
+// code has stepped to a neighbour and straight back, both steps in slow mode (a true
+// toggle). It then holds, searches the held threshold over +-10.24 mV about the level
+// (near), bumps the code by one towards the input and searches again, and raises done,
+// which stops the clock.
 // A lock that has not toggled within LOCK_LIMIT cycles of go raises untoggled.
 module offset_cosim (
   input  logic [4:0]  vin,
@@ -16,7 +17,7 @@ module offset_cosim (
   localparam logic [3:0] WIDE_BITS = 4'd13;
   localparam logic [3:0] NEAR_BITS = 4'd11;
   localparam int REQUEST_CYCLES = 12;
-  localparam int LOCK_LIMIT = 240;
+  localparam int LOCK_LIMIT = 300;
 
   typedef enum logic [2:0] {IDLE, LOCK, SETTLE, HELD, BUMP, BUMPED, DONE} state_t;
 
@@ -44,6 +45,7 @@ module offset_cosim (
   logic       bump = 1'b0;
   logic       down = 1'b0;
   logic [2:0] slow_cycles = '0;
+  logic       slow_step = 1'b0;
 
   newtap_logic u_logic (
     .clk    (clk),
@@ -72,7 +74,9 @@ module offset_cosim (
   // turns and toggles of the trim code
   // In fast mode on a DC level the code runs h, h+1, h+2, h+1, h, h-1 because of the
   // two-cycle loop delay, so the speed request waits for a turn. In slow mode the
-  // code toggles once it steps to a neighbour and straight back.
+  // code toggles once it steps to a neighbour and straight back. The first slow step
+  // can itself lead back to the code that fast mode left, 33 cycles after the last
+  // fast step, which is no toggle: both steps must come in slow mode (slow_step).
   logic [5:0] trim_last = 6'd32;
   logic [5:0] trim_before = 6'd32;
   logic [5:0] left = 6'd32;
@@ -100,6 +104,7 @@ module offset_cosim (
       state <= IDLE;
       {enable, speed, near, held, bumped, done, untoggled, bump} <= '0;
       slow_cycles <= '0;
+      slow_step   <= 1'b0;
     end else case (state)
       IDLE:
         if (go) begin
@@ -113,8 +118,10 @@ module offset_cosim (
           speed <= 1'b1;
         if (speed && slow_cycles != 3'd7)
           slow_cycles <= slow_cycles + 3'd1;
-        if ((slow_cycles == 3'd7 && returned) || cycles == LOCK_LIMIT) begin
-          untoggled <= !(slow_cycles == 3'd7 && returned);
+        if (slow_cycles == 3'd7 && changed)
+          slow_step <= 1'b1;
+        if ((slow_cycles == 3'd7 && slow_step && returned) || cycles == LOCK_LIMIT) begin
+          untoggled <= !(slow_cycles == 3'd7 && slow_step && returned);
           enable    <= 1'b0;
           state     <= SETTLE;
           cycles    <= '0;

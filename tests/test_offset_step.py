@@ -14,6 +14,6 @@ def test_lock_ends_toggling_in_the_target_pair_and_bumps_towards_the_input(tmp_p
                    + SOURCES, cwd=ROOT, check=True)
     out = subprocess.run(["vvp", "-n", str(vvp)], cwd=ROOT, check=True,
                          capture_output=True, text=True).stdout
-    assert "cases = 1142, failures = 0" in out, out
+    assert "cases = 1713, failures = 0" in out, out
     # a level beyond code 63 is the one listed miss, flagged as untoggled
     assert "beyond the range: untoggled 1" in out and out.count("miss:") == 1, out

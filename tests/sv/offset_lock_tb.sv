@@ -4,16 +4,20 @@
 // then from go the lock, the held search, the bump and the bumped search. For every
 // pair of adjacent codes as the target, on several threshold tables, the lock must
 // end toggling inside that pair, the bump must go towards the input, and the two
-// searches must give the table's thresholds. A lag makes the slicer decide as if the
-// previous code were still applied for one cycle after every change, as the trim DAC
-// does when its code moves every cycle, which puts the fast limit cycle off the pair.
+// searches must give the table's thresholds. A lag of n makes the slicer decide, while
+// the code moves, as if the code of n cycles before were applied, as the trim DAC does
+// when its code moves every cycle; it puts the fast limit cycle off the pair. The 14
+// cycles before the hold must also pass the deck's check: two adjacent codes, one of
+// them held, and at least two changes between them.
 module offset_lock_tb;
 
   real    th [0:63];
   real    level, vin, th_held, th_bumped, step_seen, step_want;
   logic   clk = 1'b0, rst_n = 1'b0, start = 1'b0, go = 1'b0, sgn = 1'b0;
   logic   [29:0] vout;
-  logic   [5:0]  trim, trim_prior = 6'd32, applied;
+  logic   [5:0]  trim, trim_prior = 6'd32, trim_prior2 = 6'd32, applied;
+  logic   [5:0]  window [0:13];
+  integer        w_lo, w_hi, w_changes, w_code, k_w;
   logic   [14:0] code;
   logic   busy, near, untoggled, held, done;
   integer cycle = 0, lag = 0, failures = 0, cases = 0, pair, position, last_cycle = 0;
@@ -33,10 +37,28 @@ module offset_lock_tb;
 
   // slicer decides at the falling edge, on the search voltage while a search runs
   always @(negedge clk) begin
-    applied = (lag != 0 && trim != trim_prior) ? trim_prior : trim;
+    applied = (lag == 0 || trim == trim_prior) ? trim : (lag == 1 ? trim_prior : trim_prior2);
+    trim_prior2 = trim_prior;
     trim_prior = trim;
+    for (k_w = 0; k_w < 13; k_w = k_w + 1)
+      window[k_w] = window[k_w + 1];
+    window[13] = trim;
     vin = busy ? (near ? level : 0.0) + (real'(code) - 16384.0) * 10e-6 : level;
     sgn = vin > th[applied];
+  end
+
+  // the deck's check on the codes of the 14 cycles before the hold
+  always @(posedge held) begin
+    w_lo = 99;
+    w_hi = -1;
+    w_changes = 0;
+    for (k_w = 0; k_w < 14; k_w = k_w + 1) begin
+      w_code = window[k_w];
+      w_lo = w_code < w_lo ? w_code : w_lo;
+      w_hi = w_code > w_hi ? w_code : w_hi;
+      if (k_w > 0 && window[k_w] != window[k_w - 1])
+        w_changes = w_changes + 1;
+    end
   end
 
   always @(negedge held)
@@ -65,11 +87,12 @@ module offset_lock_tb;
     step_seen = th_held > level ? th_held - th_bumped : th_bumped - th_held;
     cases = cases + 1;
     if (untoggled || (held_code != low && held_code != low + 1)
+        || w_hi - w_lo != 1 || w_changes < 2 || (held_code != w_lo && held_code != w_hi)
         || th_held < th[held_code] - 10e-6 || th_held > th[held_code] + 10e-6
         || step_seen < step_want - 20e-6 || step_seen > step_want + 20e-6) begin
       failures = failures + 1;
-      $display("miss: pair %0d/%0d, lag %0d, held %0d, untoggled %0d, step %0.3f mV against %0.3f mV",
-               low, low + 1, lag, held_code, untoggled, step_seen * 1e3, step_want * 1e3);
+      $display("miss: pair %0d/%0d, lag %0d, held %0d, untoggled %0d, last 14 cycles %0d to %0d with %0d changes, step %0.3f mV against %0.3f mV",
+               low, low + 1, lag, held_code, untoggled, w_lo, w_hi, w_changes, step_seen * 1e3, step_want * 1e3);
     end
     go = 1'b0;
     rst_n = 1'b0;
@@ -77,7 +100,7 @@ module offset_lock_tb;
   endtask
 
   initial begin
-    for (lag = 0; lag < 2; lag = lag + 1)
+    for (lag = 0; lag < 3; lag = lag + 1)
       for (pair = 0; pair < 63; pair = pair + 1)
         for (position = 1; position < 10; position = position + 4) begin
           run_case(pair, position, 1.3e-3, 0.0, 64, 0.0);
@@ -85,7 +108,7 @@ module offset_lock_tb;
           run_case(pair, position, 1.9e-3, -7.0e-3, 64, 0.0);
         end
     // a planted 2 mV step below or above code 32, with the input on either side
-    for (lag = 0; lag < 2; lag = lag + 1) begin
+    for (lag = 0; lag < 3; lag = lag + 1) begin
       run_case(31, 5, 1.45e-3, 0.0, 31, 2.0e-3);
       run_case(32, 5, 1.45e-3, 0.0, 32, 2.0e-3);
       run_case(31, 5, 1.45e-3, 0.0, 32, 2.0e-3);
