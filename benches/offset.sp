@@ -1,5 +1,6 @@
 NEWTAP offset loop, residual slicer offset after a lock on a DC level
-* Supply ramp, 10 us for the trim reference to settle with the clock held in reset, reset, a threshold
+* Supply ramp, 15 us for the trim reference to settle with the clock held in reset (the reset time
+* after power-up of the port table), reset, a threshold
 * search at code 32, then lock in fast mode, then in slow mode until the code toggles between two
 * adjacent codes, hold, search the held threshold, search again one code towards the input, and
 * stop the clock.
@@ -15,7 +16,7 @@ NEWTAP offset loop, residual slicer offset after a lock on a DC level
 * The bench logic runs the rest and is done by cycle 350 however long the lock takes, since it
 * gives the lock at most 300 cycles and reports one that has not toggled by then. The run stops
 * when it is done.
-.param tclk=10u tcyc=50n nwide=13 ncycles=356
+.param tclk=15u tcyc=50n nwide=13 ncycles=356
 .csparam tclk={tclk}
 .csparam nwide={nwide}
 .csparam half={dvdd/2}

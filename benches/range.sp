@@ -1,5 +1,6 @@
 NEWTAP trim range, slicer threshold at the end and centre codes
-* Supply ramp, 6 us for the trim reference to settle with the clock held in reset, then nine
+* Supply ramp, 15 us for the trim reference to settle with the clock held in reset (the reset time
+* after power-up of the port table), then nine
 * threshold searches of 17 cycles at trim codes 32, 0, 63, 31, 33, c_lo, c_lo+1, c_hi, c_hi+1.
 * A second slicer_trim, held in reset, loads the other trim_ref output. Its P and Q balance where
 * the pair and trim currents do, which gives the static step at codes 31 and 33 as its input ramps.
@@ -8,7 +9,8 @@ NEWTAP trim range, slicer threshold at the end and centre codes
 .include ../spice/trim_ref.sp
 .include ../spice/bias.sp
 
-.param tclk=6u
+.param tclk=15u
+.csparam tclk={tclk}
 * local=1 searches 47 and 48 in place of the +34 mV pair (make dr3-sweep)
 .param local=0
 
@@ -53,18 +55,18 @@ Bip ips 0 V = v(avdd)/2 + v(vd)/2
 Bin ins 0 V = v(avdd)/2 - v(vd)/2
 Rip ips inp 1k
 Rin ins inn 1k
-Vdum vdm 0 dc 0 pwl(0 0 7.5u -20m 9u 20m 9.5u -20m 11u 20m)
+Vdum vdm 0 dc 0 pwl(0 0 {tclk+1.5u} -20m {tclk+3u} 20m {tclk+3.5u} -20m {tclk+5u} 20m)
 Bdp dps 0 V = v(avdd)/2 + v(vdm)/2
 Bdn dns 0 V = v(avdd)/2 - v(vdm)/2
 Rdp dps dp 1k
 Rdn dns dn 1k
 
 * the second slicer holds code 31, then 33
-Vu5 u5 0 pwl(0 0 9.2u 0 9.2001u {dvdd})
-Vu4 u4 0 pwl(0 0 200n {dvdd} 9.2u {dvdd} 9.2001u 0)
-Vu3 u3 0 pwl(0 0 200n {dvdd} 9.2u {dvdd} 9.2001u 0)
-Vu2 u2 0 pwl(0 0 200n {dvdd} 9.2u {dvdd} 9.2001u 0)
-Vu1 u1 0 pwl(0 0 200n {dvdd} 9.2u {dvdd} 9.2001u 0)
+Vu5 u5 0 pwl(0 0 {tclk+3.2u} 0 {tclk+3.2001u} {dvdd})
+Vu4 u4 0 pwl(0 0 200n {dvdd} {tclk+3.2u} {dvdd} {tclk+3.2001u} 0)
+Vu3 u3 0 pwl(0 0 200n {dvdd} {tclk+3.2u} {dvdd} {tclk+3.2001u} 0)
+Vu2 u2 0 pwl(0 0 200n {dvdd} {tclk+3.2u} {dvdd} {tclk+3.2001u} 0)
+Vu1 u1 0 pwl(0 0 200n {dvdd} {tclk+3.2u} {dvdd} {tclk+3.2001u} 0)
 Vu0 u0 0 pwl(0 0 200n {dvdd})
 Bpq pq 0 V = v(xdum.p) - v(xdum.q)
 
@@ -103,14 +105,15 @@ Btc tcode 0 V = (32*v(at5) + 16*v(at4) + 8*v(at3) + 4*v(at2) + 2*v(at1) + v(at0)
 .control
 set num_threads=1
 save vd tcode xf rl pq vdm nrs i(vbgm)
-tran 1n 13.8u 0 5n
+let tstop = tclk + 7.8u
+tran 1n $&tstop 0 5n
 
 * each result holds through cycles 15 and 16 of its search
 let th = vector(9)
 let code = vector(9)
 let n = 0
 while n < 9
-  let t = 6.05u + (17*n + 16)*50n + 25n
+  let t = tclk + 50n + (17*n + 16)*50n + 25n
   meas tran vdn find v(vd) at=$&t
   meas tran tcn find v(tcode) at=$&t
   let th[n] = (vdn + 5u)*1000
@@ -123,16 +126,19 @@ meas tran railed max v(rl)
 * the rppd sheet resistance simulated, and ibias, at the end of the run
 let rsh_sim = -1
 let ibias_ua = -1
-meas tran vrs find v(nrs) at=13.7u
-meas tran ibg find i(vbgm) at=13.7u
+let t = tclk + 7.7u
+meas tran vrs find v(nrs) at=$&t
+meas tran ibg find i(vbgm) at=$&t
 let rsh_sim = (vrs/10u - 70)/100
 let ibias_ua = ibg*1e6
 
 * static step: the second slicer's input where P and Q balance
 let v31 = 1
 let v33 = 1
-meas tran v31 find v(vdm) when v(pq)=0 td=7.5u
-meas tran v33 find v(vdm) when v(pq)=0 td=9.5u
+let t = tclk + 1.5u
+meas tran v31 find v(vdm) when v(pq)=0 td=$&t
+let t = tclk + 3.5u
+meas tran v33 find v(vdm) when v(pq)=0 td=$&t
 
 let fail = 0
 if xflag > 0.5

@@ -206,6 +206,9 @@ still on the pending list (signoff/pending).
      - The trim units settle within 1% 9.5 µs (ss, -40 C) to 12 µs (ff, 85 C) after a 2 µs
        supply ramp, through their gate capacitance on nref.
      - threatens the reset time of the port table
-     - The port table now asks for 15 µs of reset after power-up; `make power-up` is not rerun on
-       the present units, and the range, settle and tap benches still hold reset for 6 µs.
-     - not yet
+     - The port table asks for 15 µs of reset after power-up, and the range and offset benches
+       now hold the clock in reset for 15 µs after the supply ramp, so their searches start on
+       settled units. The settle and tap benches keep 6 µs: their figures (cycles to settle, codes
+       a cycle, the weight DAC's full scale) do not rest on the last percent of the trim current.
+     - range and offset benches at every corner; the settle and tap benches start earlier, as
+       above

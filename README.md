@@ -241,7 +241,7 @@ The design follows NEWTAP architecture, with these changes.
 | The slicer ends its own evaluation and precharges P and Q once decided | a trim unit drain pulled to 0 V took tens of ns to recover (doc/failures/trim_unit_drains.md) |
 | A trim bit is one stack of four devices 2^k units wide (w = 2^k·1.5 µm, ng = 2^k), not 2^k separate stacks; the layout draws every unit and joins each group's stack nodes | 81 separate stacks made a range run take over 20 minutes; a stack 2^k units wide draws within 1% of σ of separate units (doc/failures/trim_unit_instances.md) |
 | ibias is a V/R current of the rppd type, and trim_ref's ΔV is a copy of it through an rppd resistor alone | a share of avdd or a constant ibias left the step follow the supply or the sheet resistance, wider than its window (design review DR12) |
-| The port table asks for 15 µs of reset after power-up; the tap, settle and range benches hold the clock in reset for 6 µs, so their first cycles run before the trim units have settled | the trim units settle within 1% in 9.5 to 12 µs through their gate capacitance (the trim_ref review's transient, DR24); `make power-up` (doc/power_up.md) ran on the earlier 0.5/40 units, 4.6 to 6.8 µs |
+| The port table asks for 15 µs of reset after power-up; the range and offset benches hold the clock in reset for 15 µs, the tap and settle benches for 6 µs, so their first cycles run before the trim units have settled | the trim units settle within 1% in 9.5 to 12 µs through their gate capacitance (the trim_ref review's transient, DR24); `make power-up` (doc/power_up.md) ran on the earlier 0.5/40 units, 4.6 to 6.8 µs |
 | Every mirror of the bias tree and the weight DAC is a self-cascode | no cascode bias line is needed, and an output holds to avdd - 0.26 V |
 | Each sign is loaded by a kit buffer in place of the capture flip-flop | the flip-flop's floating internal nodes stopped runs with 'timestep too small' |
 | The logic's thermometer lines drive the weight DAC from the XSPICE bridges (100 ps edges); the trim codes pass through kit buffers | 254 kit buffers would double the devices of the tap bench |
