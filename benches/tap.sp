@@ -15,7 +15,11 @@ Vdvdd dvdd 0 PWL(0 0 200n {dvdd})
 
 * clock: 100 ps edges through a kit inverter, held high (slicers in reset) until tclk, then
 * rising edges at tclk + k*50 ns
-Vck ckb 0 dc 0 pulse(0 {dvdd} {tclk-25n} 100p 100p 24.9n 50n)
+* A repeated PWL rather than a PULSE: a PULSE starts each period with the rising edge, and a time
+* point that lands a rounding step short of that corner leaves the edge without the breakpoint at
+* its end, so one step of about 0.4 ns takes the whole edge and the Newton iteration of the slicer
+* diverges (failure note "Offset run stopped at ff_85C_1v32"). Here every edge is an inner corner.
+Vck ckb 0 dc 0 pwl(0 0 10n 0 10.1n {dvdd} 35n {dvdd} 35.1n 0 50n 0) td={tclk-35n} r=0
 Xckinv clk ckb dvdd 0 sg13g2_inv_1
 
 * error and gradient, single-ended halves of a differential sine through 1 kohm

@@ -87,3 +87,67 @@ changed. The runs of the fix on the present units:
 
 DR15 stays open: the original stop no longer reproduces on the present units, the ff tap run was
 not repeated, and the stop at cs with the trim steering is not understood.
+
+## The failing step seen (DR15, second pass)
+
+The last whole run of the present sources stopped four runs with 'timestep too small' at the
+minimum step: offset typ_27C_1v20 sample 19 (10.925 us, the first step of a falling clock edge),
+offset ff_85C_1v32 samples 2 (15.125 us, the same) and 10 (13.8255 us, 0.5 ns into the
+evaluation), and range ff_85C_1v32 with rsh_rppd 286 at -40 C (11.4755 us, 0.5 ns into the
+evaluation, trouble with node ct). Copies of the generated decks reproduce each stop at the same
+time. The Newton iterates were made visible with a node probe: a Verilog-A module compiled with
+OpenVAF, tied to every node of the deck, that contributes no current, draws no mismatch and prints
+any node beyond 5 V at each evaluation. With it the decks stop at the same times, so the probe
+does not move the trajectory.
+
+| Run | Result |
+|---|---|
+| every PSP instance of the typ deck (175) alone, driven at its terminal voltages of the last accepted point; .op of all, a 20 fs transient of the 48 slicer devices | all finite; no kit device sits at a bias where the model returns NaN |
+| kit lv NMOS 0.5/0.13 and 40/2, PMOS 1/0.13, sine drives on all four terminals in a transient | complete at +-15, +-200 and +-2000 V; stop at +-1e5 V |
+| typ deck, tran iteration limit 4 and 100 | the same stop |
+| typ deck halted at 10.9245 us and resumed, nothing changed | runs past 10.925 us: the stop follows the step sequence, not the circuit state |
+| typ deck with the probe | last accepted point 1.0924999999999998e-05 s, 1.7e-21 s before the clock source's corner at 1.0925e-05 s; the next step is 365.8 ps long, so the whole 100 ps rising edge of ckb lies inside it. Its first iterates put done at -46 V, doneb +88 V, nd1 -57 V, nd2 +45 V, ct +12 V, cs -19 V, then xp +2690 V, xq -6145 V, tl -510 V, then doneb and nd2 near -1e84 V and NaN at every node within that one attempt. The eleven retries (45.7 ps down to 6.25e-21 s) all start from NaN |
+| ff sample 2 deck with the probe | last accepted point 1.5124999999999998e-05 s, next step 428.9 ps, the same pattern. Over the run 24 first steps 276 to 451 ps after a clock corner put a node beyond 5 V; 23 recovered |
+| range deck with the probe | the last attempt is an 84 ps step 0.49 ns into the evaluation: xp +128 V, xq -130 V, then the trim unit nodes kq1, u01, u02 and b0 between 5 and 32 V; the retries stay within 5 V and still fail |
+
+## Cause
+
+Two mechanisms, both in the Newton iteration of a time step, not in a device.
+
+At a falling clock edge (offset typ sample 19, offset ff sample 2): the time point before the edge
+lands a rounding step short of the corner of the PULSE clock source, and the following step of
+0.37 to 0.43 ns (a tenth of the step before) holds the whole 100 ps edge, so the breakpoint at
+the end of the edge was not in force. A PULSE starts each period with this edge; in the ngspice
+source that was read (an older release, not ngspice-45) the source places itself in its period
+with floor((t - TD)/PER), which puts such a point at the end of the previous period. Over one step
+that holds the complete edge, the linearised slicer (the done latch XMd1 to XMd8 with the floating
+nd2, the tail ct and cs, then the latch xp, xq, tl) runs away: the kit's psp103.va has no $limit,
+so unlike the simulator's built-in MOS models nothing bounds the change of a terminal voltage from
+one iteration to the next. The PSP instances are loaded through OSDI, which evaluates at the last
+solution vector: ngspice's transient loop does not restore the
+accepted point after a failed Newton attempt, so every smaller retry starts from the runaway
+iterate, and once that is NaN no step can recover ('cause unrecorded', NaN at every node).
+
+0.5 ns into the evaluation (offset ff sample 10, range ff at -40 C): an attempt of tens of ps
+during the latch's regeneration diverges in the same way, and the retries stay within 5 V but do
+not converge. A likely reading, not shown: in regeneration the latch's Jacobian C/h - gm comes near
+singular when the step nears the regeneration time constant C/gm, and the unlimited PSP iterates
+follow the near-singular update. Why the smaller retries then fail within 5 V is not found: the
+nodes inside the PSP instances carry no cshunt and are not probed.
+
+## Fix
+
+The clock of every bench (offset, range, settle, tap, pq_low) is a repeated PWL with the same
+waveform, td and period as the PULSE (largest difference 1.3 pV over 2 us), whose rising and falling
+edges are inner corners of the repeated segment; the segment starts 10 ns before the rising edge,
+in the flat low level. No solver option, tolerance, step limit or device changed, and no instance
+was added, so each seed draws the same mismatch as before. This removes the first mechanism; the
+second is open.
+
+| Run, repeated PWL clock | Result |
+|---|---|
+| offset typ sample 19 | completes: residual 0.485 mV, held code 49, step 1.51 mV; no first step after a corner puts a node beyond 5 V |
+| offset ff sample 2 | completes the transient; the lock ends untoggled (codes 59 to 60, one change, held 60), so the bench prints no residual. The stopped run of the last whole run had reached the same codes, and samples 7, 9 and 13 at ff end untoggled there without a stop, so this is the lock's own failure, not the clock's. The only attempts beyond 5 V are 547 to 708 ps after corners, in the regeneration |
+| offset ff sample 10 | completes: residual 0.735 mV, held code 38, step 1.66 mV; ten attempts beyond 5 V, all 553 to 583 ps after corners, in the regeneration, all recovered |
+| range ff_85C_1v32, rsh_rppd 286, -40 C | completes: -46.195 / +46.435 mV, cover 46.195 mV, centre step 1.46 mV, step ratio 1.007; eight attempts beyond 5 V, 538 to 855 ps after corners, in the regeneration, all recovered |
+| offset typ sample 19 and ff sample 2 with every clock corner listed in one PWL | typ completes: 0.495 mV, code 49, 1.52 mV; ff sample 2 the same untoggled lock |
