@@ -151,3 +151,30 @@ second is open.
 | offset ff sample 10 | completes: residual 0.735 mV, held code 38, step 1.66 mV; ten attempts beyond 5 V, all 553 to 583 ps after corners, in the regeneration, all recovered |
 | range ff_85C_1v32, rsh_rppd 286, -40 C | completes: -46.195 / +46.435 mV, cover 46.195 mV, centre step 1.46 mV, step ratio 1.007; eight attempts beyond 5 V, 538 to 855 ps after corners, in the regeneration, all recovered |
 | offset typ sample 19 and ff sample 2 with every clock corner listed in one PWL | typ completes: 0.495 mV, code 49, 1.52 mV; ff sample 2 the same untoggled lock |
+
+Ten seeds of the offset bench at ff_85C_1v32 with the repeated PWL clock, through `signoff sim` on
+a scratch configuration that holds only the residual_offset row at that corner (`--samples 10
+-j 2`). No instance changed, so each seed is the same sample as in the last whole run.
+
+| Sample | Repeated PWL clock: residual (mV), held code, step (mV) | Last whole run (PULSE clock) |
+|---|---|---|
+| 1 | 0.085, 24, 1.53 | 0.125, 24, 1.57 |
+| 2 | lock untoggled (59 to 60) | stop at 15.125 us, lock untoggled (59 to 60) |
+| 3 | 0.535, 40, 1.66 | 0.495, 40, 1.56 |
+| 4 | 1.555, 62, 1.38 | 0.055, 61, 1.46 |
+| 5 | 0.485, 29, 1.46 | 0.485, 29, 1.46 |
+| 6 | 0.615, 40, 1.52 | 0.635, 40, 1.61 |
+| 7 | lock untoggled (39 to 40) | lock untoggled (39 to 40) |
+| 8 | 0.395, 35, 1.61 | 0.395, 35, 1.51 |
+| 9 | stop at 10.5755 us, 0.5 ns into the evaluation, NaN ('cause unrecorded') | lock untoggled (63 to 63) |
+| 10 | 0.735, 38, 1.66 | stop at 13.8255 us |
+
+The stops at a falling clock edge are gone in these runs; the regeneration stop is not: sample 9
+now stops 0.5 ns into an evaluation, as sample 10 did before. With the node probe its last attempt
+is an 83.6 ps step 0.50 ns after the edge whose first iterates put xp at +3494 V, xq at -3509 V and
+tl at -195 V, then the latch's loads (xpb -2516 V, xpqn -1236 V, dn1 -819 V, na -589 V), then 1e5 V
+and NaN; the eleven retries all start from NaN. The runaway starts at the latch itself, which
+fits the near-singular step of the regeneration above. The clock change moves the step
+sequence and with it the held code by one in sample 4 and the figures by up to 0.1 mV elsewhere.
+DR15 stays open for the second mechanism; the settle, tap and pq_low benches carry the same clock
+change and were not run with it.
