@@ -116,21 +116,21 @@ Two mechanisms, both in the Newton iteration of a time step, not in a device.
 
 At a falling clock edge (offset typ sample 19, offset ff sample 2): the time point before the edge
 lands a rounding step short of the corner of the PULSE clock source, and the following step of
-0.37 to 0.43 ns (a tenth of the step before) holds the whole 100 ps edge, so the breakpoint at
-the end of the edge was not in force. A PULSE starts each period with this edge; in the ngspice
+0.37 to 0.43 ns holds the whole 100 ps edge, so the breakpoint at the end of the edge was not in
+force. A PULSE starts each period with this edge; in the ngspice
 source that was read (an older release, not ngspice-45) the source places itself in its period
 with floor((t - TD)/PER), which puts such a point at the end of the previous period. Over one step
 that holds the complete edge, the linearised slicer (the done latch XMd1 to XMd8 with the floating
 nd2, the tail ct and cs, then the latch xp, xq, tl) runs away: the kit's psp103.va has no $limit,
 so unlike the simulator's built-in MOS models nothing bounds the change of a terminal voltage from
 one iteration to the next. The PSP instances are loaded through OSDI, which evaluates at the last
-solution vector: ngspice's transient loop does not restore the
-accepted point after a failed Newton attempt, so every smaller retry starts from the runaway
+solution vector: ngspice's transient loop does not restore the accepted point after a failed
+Newton attempt, so every smaller retry starts from the runaway
 iterate, and once that is NaN no step can recover ('cause unrecorded', NaN at every node).
 
 0.5 ns into the evaluation (offset ff sample 10, range ff at -40 C): an attempt of tens of ps
-during the latch's regeneration diverges in the same way, and the retries stay within 5 V but do
-not converge. A likely reading, not shown: in regeneration the latch's Jacobian C/h - gm comes near
+during the latch's regeneration diverges in the same way. In the range run the retries stay within
+5 V and do not converge; in sample 9 of the ten-seed run below they start from NaN. A likely reading, not shown: in regeneration the latch's Jacobian C/h - gm comes near
 singular when the step nears the regeneration time constant C/gm, and the unlimited PSP iterates
 follow the near-singular update. Why the smaller retries then fail within 5 V is not found: the
 nodes inside the PSP instances carry no cshunt and are not probed.
@@ -141,8 +141,8 @@ The clock of every bench (offset, range, settle, tap, pq_low) is a repeated PWL 
 waveform, td and period as the PULSE (largest difference 1.3 pV over 2 us), whose rising and falling
 edges are inner corners of the repeated segment; the segment starts 10 ns before the rising edge,
 in the flat low level. No solver option, tolerance, step limit or device changed, and no instance
-was added, so each seed draws the same mismatch as before. This removes the first mechanism; the
-second is open.
+was added, so each seed draws the same mismatch as before. In the runs below no step over a clock
+edge ran away and no run stopped at an edge; the second mechanism is open.
 
 | Run, repeated PWL clock | Result |
 |---|---|
