@@ -124,9 +124,9 @@ that holds the complete edge, the linearised slicer (the done latch XMd1 to XMd8
 nd2, the tail ct and cs, then the latch xp, xq, tl) runs away: the kit's psp103.va has no $limit,
 so unlike the simulator's built-in MOS models nothing bounds the change of a terminal voltage from
 one iteration to the next. The PSP instances are loaded through OSDI, which evaluates at the last
-solution vector: ngspice's transient loop does not restore the accepted point after a failed
-Newton attempt, so every smaller retry starts from the runaway
-iterate, and once that is NaN no step can recover ('cause unrecorded', NaN at every node).
+solution vector, and ngspice's transient loop (in the source read) does not restore the accepted
+point after a failed Newton attempt, so every smaller retry starts from the runaway iterate (the
+probe prints NaN at each retry's first evaluation), and once that is NaN no step can recover ('cause unrecorded', NaN at every node).
 
 0.5 ns into the evaluation (offset ff sample 10, range ff at -40 C): an attempt of tens of ps
 during the latch's regeneration diverges in the same way. In the range run the retries stay within
