@@ -1,0 +1,36 @@
+# Extracted core too slow to simulate as Magic writes it
+
+## Case
+
+Magic's extraction of the drawn core (the pex netlist of `signoff run signoff/newtap_core.toml`) holds
+667 MOS devices against the schematic's 112: each of the 81 trim units is four devices of its own,
+the 64 dummy units of the ring are 256 devices with every terminal on avss, and a few devices are
+split into fingers. The offset bench's deck of run P at typ_27C_1v20, seed 1, with that netlist in
+place of the schematic's slicer_trim:
+
+| Netlist of slicer_trim | MOS | Time points | Analysis time (s) | ms a point |
+|---|---|---|---|---|
+| schematic, run P (earlier end of lock) | 112 | 29,443 | 122 | 4.1 |
+| extracted, as Magic writes it | 667 | 51,494 | 915 | 17.8 |
+| extracted, parallel devices merged and shorted dummies dropped | 112 | 75,327 | 317 | 4.2 |
+
+The two extracted runs used the present end of lock and a layout with P and Q at 27 fF; their
+mismatch draws differ from the schematic's and from each other's, since the devices differ, so their
+figures are not compared here. One ngspice thread each, on this machine, while other runs shared it.
+
+## Cause
+
+The PSP evaluations of the devices, not the matrix, set the time of a slicer run. A shorted dummy
+carries no current and no charge but is evaluated at every step, and n parallel units cost n
+evaluations where the schematic's one stack n units wide costs one.
+
+## Fix
+
+scripts/merge_parallel.py (with tests/test_merge_parallel.py) merges the MOS devices of one model
+and length that share gate, bulk and the pair of drain and source nets, adding widths, fingers and
+junction areas in the first device's orientation, and drops the devices whose four terminals are one
+net; capacitors and the MIM stay as they are. On the extraction above it gives 112 devices with the
+schematic's count and total width for every model and length, and the whole of Magic's capacitance;
+a point then costs what a schematic point costs. Wiring it into the benches (the netlist the
+benches simulate for slicer_trim) is not done yet: it waits for the floorplan with short P, Q, xp
+and xq wires, since every bench's figures move with those loads.
