@@ -133,12 +133,15 @@ still on the pending list (signoff/pending).
      - The offset run at ff_85C_1v32 seed 3 and the tap run at ff_85C_1v32 stop with 'timestep
        too small'.
      - residual_offset and adapt_rate unproven at ff
-     - Not mended at its cause. With `set ngdebug` the stop shows a NaN at every node of the
-       Newton solution, so a device evaluation returns NaN; the solver is not the cause (KLU
-       stops the same). Two slicer nodes that floated at 0.2 to 0.4 V through reset are now held:
-       the latch tail (a pull-down on gtl) and ng1 (the done PMOS moved onto avdd); with either
-       held, the old seed-3 run completes. A range run at ff, -40 C with wcs rppd still stops
-       (node ct, the tail switch's source, while the tail is cut). doc/failures/ff_timestep_stop.md.
+     - Two mechanisms, found with a Verilog-A node probe on every node: (1) a time point a rounding
+       step short of the PULSE clock's corner lost the edge's breakpoint, one step of about 0.4 ns
+       took the whole edge, and the Newton iterates of the slicer ran away (the kit's PSP has no
+       voltage limiting, and every retry started from the runaway iterate, NaN); (2) an attempt of
+       tens of ps 0.5 ns into an evaluation, during the latch's regeneration, runs away the same
+       way. Mended for (1): every bench's clock is a repeated PWL whose edges are inner corners,
+       the same waveform; the four stopped runs of run P then complete. (2) is open: one of ten ff
+       seeds stops so. The latch tail and ng1 are held through reset (earlier fix).
+       doc/failures/ff_timestep_stop.md.
      - offset, range and tap benches at ff_85C_1v32 and the crossing rows; runs that stop are
        on the pending list
    * - DR16
