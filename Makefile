@@ -58,12 +58,15 @@ signoff: cosim layout
 	exit $$status
 
 # -10 mV lock over 20 seeds at the corner with the largest local step, recorded in doc/
+# The corner is the one with the largest held step over the 20 seeds at +10 mV in the last whole run
+# (run P: 1.66 mV at ff_85C_1v32, against 1.59 typical and 1.51 at ss_m40C_1v08).
+OFFSET_SWEEP_CORNER ?= ff_85C_1v32
 .PHONY: offset-sweep
 offset-sweep: deps cosim
 	@mkdir -p build; status=0; \
-	signoff sim signoff/newtap.toml offset --corner ss_m40C_1v08 --at level=-0.01 > build/offset_sweep.log 2>&1 || status=$$?; \
+	signoff sim signoff/newtap.toml offset --corner $(OFFSET_SWEEP_CORNER) --at level=-0.01 -j $(SWEEP_JOBS) --out build/offset_sweep > build/offset_sweep.log 2>&1 || status=$$?; \
 	{ echo "# Offset bench at -10 mV over 20 seeds"; echo; \
-	  echo "Written by \`make offset-sweep\`, which runs \`signoff sim signoff/newtap.toml offset --corner ss_m40C_1v08 --at level=-0.01\` on the schematic."; \
+	  echo "Written by \`make offset-sweep\`, which runs \`signoff sim signoff/newtap.toml offset --corner $(OFFSET_SWEEP_CORNER) --at level=-0.01\` on the schematic."; \
 	  echo "The corner is the one with the largest local step in the 20-seed runs at +10 mV. signoff sim applies the level to every row of the bench, so each row line below is a -10 mV run, whatever its name; exit status $$status."; \
 	  echo; echo '```'; cat build/offset_sweep.log; echo '```'; } > doc/offset_sweep.md; \
 	exit $$status
@@ -72,7 +75,7 @@ offset-sweep: deps cosim
 .PHONY: power-up
 power-up: deps
 	@mkdir -p build; status=0; \
-	signoff sim benches/power_up.toml power_up pq_low --corner typ_27C_1v20,ss_m40C_1v08,ff_85C_1v32 --out build/power_up > build/power_up.log 2>&1 || status=$$?; \
+	signoff sim benches/power_up.toml power_up pq_low --corner typ_27C_1v20,ss_m40C_1v08,ff_85C_1v32 -j $(SWEEP_JOBS) --out build/power_up > build/power_up.log 2>&1 || status=$$?; \
 	{ echo "# Trim reference after power-up, and the lowest P and Q"; echo; \
 	  echo "Written by \`make power-up\`, which runs \`signoff sim benches/power_up.toml power_up pq_low --corner typ_27C_1v20,ss_m40C_1v08,ff_85C_1v32\` on the schematic; exit status $$status."; \
 	  echo "settle_us is the last time a probe unit on the trim DAC's reference gate lies 1% away from its current at 60 us, after a 200 ns supply ramp with the clock held high. itr_a_headroom_v is avdd less the itr_a pin, against the bias tree's output limit of about 0.26 V."; \
