@@ -101,18 +101,37 @@ GROUPS = [("nref", 16), ("tp", 1), ("tq", 1), ("b5", 32), ("b4", 16), ("b3", 8),
 # unit array: real columns and rows, one dummy unit on every side
 COLUMNS, ROWS = 3, 27
 
-# row order beside the input pair, mirrored so that P and Q see the same wiring
-NMOS_LEFT = ["Mcp", "Mhp"]
-NMOS_RIGHT = ["Mhq", "Mcq"]
-PMOS_MIRRORED = ["Mrp", "Mlp1", "Mjp", "Meqa", "Meqb", "Mjq", "Mlp2", "Mrq"]
+# Floorplan over the array: band 1 holds the trim DAC's switches, bit inverters and reference cascode
+# (NMOS below its channel, PMOS above); band 2 holds the slicer (PMOS below its channel, NMOS above);
+# the two PMOS rows share one NWell and ntap1 stripe. Rows run left to right. The input pair and the
+# PMOS between P and Q are centred on the array's middle, between the tp and tq tracks of columns 0 and 2.
+# "|" is the gap over column 1's array tracks; "@net" is a slot where net's Metal2 line runs from
+# band 1 up to band 2.
+TRIM_NMOS = ["Min5", "Msp5", "Min4", "Msp4", "Min3", "Msp3", "Min2", "Msp2", "Min1", "Msp1", "Min0", "Msp0",
+             "|", "Msq0", "Msq1", "Msq2", "Msq3", "Msq4", "Msq5", "Mcd"]
+TRIM_PMOS = ["Mip5", "Mip4", "Mip3", "Mip2", "Mip1", "Mip0"]
+# clock and done logic and the sign latch on the left, away from P and Q; every load of xp and xq
+# outside the latch sits left of the pair, paired (xp, xq), so both lines reach equally far
+SLICER_NMOS = ["Mci1", "Mg3", "Mg4", "Mg5", "Md8", "Md7", "Md4", "Md3", "Ma4", "Ma3", "Mb3", "Mb4",
+               "Mip", "Miq", "Mo3", "Mo4", "Mlz", "Mln1", "@tp", "Mcp", "Mhp",
+               "MdumL", "M1a", "M2a", "M2b", "M1b", "MdumR",
+               "Mhq", "Mcq", "@tq", "Mln2", "Mts", "@itrim", "Mt", "Mtd"]
+SLICER_PMOS = ["Mcp1", "Mg1", "Mg2", "Mg6", "Md5", "Md6", "Md1", "Md2", "Ma1", "Ma2", "Mb1", "Mb2",
+               "Mjp", "Mjq", "Mo1", "Mo2", "Mlt", "Mlp1", "Mrp", "Meqa", "Meqb", "Mrq", "Mlp2"]
+# the pair of devices whose middle sits on the array's middle, in each row
+CENTRED = {"slicer_nmos": ("M2a", "M2b"), "slicer_pmos": ("Meqa", "Meqb"), "trim_nmos": ("Msp0", "Msq0")}
 # drawn mirrored, gate contact on the right, so that the P and Q sides are mirror images
-MIRRORED = set(NMOS_RIGHT + ["M2b", "M1b", "MdumR", "Meqb", "Mjq", "Mlp2", "Mrq"])
+MIRRORED = {"M2b", "M1b", "MdumR", "Mcq", "Mhq", "Mln2", "Meqb", "Mrq", "Mlp2",
+            "Msq0", "Msq1", "Msq2", "Msq3", "Msq4", "Msq5"}
 # drawn as two parallel halves (a, b), and halves with source and drain swapped, so that P and Q
 # have the same neighbours: inp, cs, p, inn, q, cs | cs, q, inn, p, cs, inp and gpq, q, p | q, p, gpq
 SPLIT = ["M1", "M2", "Meq"]
 SWAPPED = {"M2a", "M2b", "Meqb"}
-# room between the P and Q group and the rest of its row
-GROUP_ENDS, GROUP_GAP = {"Mcq", "Mrq"}, 4.0
+CENTRE_GAP = 9.4        # "|": clears column 1's array tracks
+SLOT = 1.4              # "@net": room for one Metal2 line
+# band 2's tracks beside the NMOS row, "" empty: P and Q in the middle, each with the latch node of
+# its own side one empty track away, so that P and Q see the same neighbours
+PAIR_TRACKS = ["", "xp", "", "p", "", "q", "", "xq", ""]
 
 PORTS = ["inp", "inn", "clk", "t5", "t4", "t3", "t2", "t1", "t0", "itail", "itrim", "sgn", "avdd", "avss"]
 RAILS = {"avss", "avdd"}
@@ -359,14 +378,24 @@ class Core:
     def channel_x(self, col_left, net):
         return col_left - CHANNEL_W + 0.8 + CHANNEL_NETS.index(net) * TRACK_PITCH
 
-    # rows of devices and the channel between them
+    # rows of devices, and the channel of each band
 
-    def row(self, kind, names, x0, keepout):
-        """places the named devices left to right, skipping the keep-out spans"""
-        placed = []
+    def row(self, names, x0, keepout):
+        """places the named devices left to right, skipping the keep-out spans; returns the devices
+        with their x and the slots"""
+        placed, slots = [], {}
         x = x0
         previous = None
         for name in names:
+            if name == "|":
+                x += CENTRE_GAP
+                continue
+            if name.startswith("@"):
+                if previous in MIRRORED:
+                    x += -GATE_X
+                slots[name[1:]] = x + 0.3
+                x += SLOT
+                continue
             dev = self.devs[name]
             # a device drawn mirrored has its gate contact on its right, in the gap to the next one
             if previous in MIRRORED and name not in MIRRORED:
@@ -380,19 +409,48 @@ class Core:
                 x = max(k[1] for k in hit) - GATE_X + 0.6
             placed.append((dev, x))
             x += dev.width + DEVICE_GAP
-            if name in GROUP_ENDS:
-                x += GROUP_GAP
-        return placed, x
+        return placed, slots
+
+    def centred_row(self, key, names, x0, keepout, middle):
+        """a row placed so that the middle of its CENTRED pair lies on middle"""
+        a, b = CENTRED[key]
+        for _ in range(3):
+            placed, slots = self.row(names, x0, keepout)
+            at = {dev.name: x + dev.width / 2 for dev, x in placed}
+            shift = middle - (at[a] + at[b]) / 2
+            if abs(shift) < 0.005:
+                break
+            x0 += shift
+        return placed, slots
+
+    def transform(self, dev, x, y, flip):
+        """a row device's placement; flipped devices (above their channel) face down, Activ from y up"""
+        if dev.name in MIRRORED:
+            return db.DCplxTrans(1, 180, False, x + dev.width, y + dev.finger) if flip else \
+                db.DCplxTrans(1, 180, True, x + dev.width, y)
+        return db.DCplxTrans(1, 0, True, x, y + dev.finger) if flip else db.DCplxTrans(1, 0, False, x, y)
+
+    def pins(self, dev):
+        return [(px, net, dev.pin_y) for px, net in dev.pins] + [(GATE_X, dev.gate_net, dev.gate_y)]
+
+    def pin_x(self, rows):
+        """x of every signal pin of the rows, by net"""
+        ends = {}
+        for placed, flip in rows:
+            for dev, x in placed:
+                t = self.transform(dev, x, 0.0, flip)
+                for px, net, py in self.pins(dev):
+                    if net not in RAILS:
+                        ends.setdefault(net, []).append((t * db.DPoint(px, py)).x)
+        return ends
 
     def draw(self):
         d = self.d
         table = devices()
-        # split the input pair into halves and add dummies for a common-centroid ABBA row
-        pair = SPLIT
         self.devs = {}
         for t in table:
             pins = dict(d=t["d"], g=t["g"], s=t["s"])
-            if t["name"] in pair:
+            if t["name"] in SPLIT:
                 for half in "ab":
                     name = t["name"] + half
                     own = dict(pins, d=pins["s"], s=pins["d"]) if name in SWAPPED else pins
@@ -401,104 +459,141 @@ class Core:
                 self.devs[t["name"]] = Device(d, t["name"], t["kind"], t["w"], t["l"], t["ng"], pins)
             if t["name"] == "M1":
                 w, l = t["w"] / 2, t["l"]
+        # dummies of the input pair: dummy, M1, M2, M2, M1, dummy
         for side in ("L", "R"):
             self.devs["Mdum" + side] = Device(d, "Mdum" + side, "nmos", w, l, 1, dict(d="avss", g="avss", s="avss"))
+        placed = set(TRIM_NMOS + TRIM_PMOS + SLICER_NMOS + SLICER_PMOS)
+        missing = [n for n in self.devs if n not in placed]
+        assert not missing, missing
 
         self.array(0.0, 0.0)
-        keepout = [(x - 0.6, x + 0.6) for x in self.array_keepout]
-        # P and Q side: the pair in the middle, the devices on P and Q mirrored about it
-        nmos_names = NMOS_LEFT + ["MdumL", "M1a", "M2a", "M2b", "M1b", "MdumR"] + NMOS_RIGHT
-        nmos_names += [t["name"] for t in table if t["kind"] == "nmos" and t["name"] not in pair + nmos_names]
-        pmos_names = PMOS_MIRRORED + [t["name"] for t in table if t["kind"] == "pmos" and t["name"] not in pair + PMOS_MIRRORED]
+        array_keepout = [(x - 0.6, x + 0.6) for x in self.array_keepout]
+        # the array's middle, between the tp track of column 0 and the tq track of column 2
+        tp_x = [x for x, net, _ in self.array_verticals if net == "tp"]
+        tq_x = [x for x, net, _ in self.array_verticals if net == "tq"]
+        middle = (tp_x[0] + tq_x[0]) / 2
+        x0 = self.array_box[0] + 4.0
 
-        x_start = self.array_box[0] + 2.0
-        y_stripe = self.array_box[3] + 0.6
-        y_n = y_stripe + 1.0
-        nrow, x_end_n = self.row("nmos", nmos_names, x_start, keepout)
-        # pmos row centred on the pair
-        centre = {dev.name: x + dev.width / 2 for dev, x in nrow}
-        pair_centre = (centre["M2a"] + centre["M2b"]) / 2
-        prow, _ = self.row("pmos", pmos_names, x_start, [])
-        placed = {dev.name: x + dev.width / 2 for dev, x in prow}
-        mirror_centre = (placed["Meqa"] + placed["Meqb"]) / 2
-        prow, x_end_p = self.row("pmos", pmos_names, x_start + max(0.0, pair_centre - mirror_centre), [])
-        x_end = max(x_end_n, x_end_p, self.array_box[2])
-        stripe_l, stripe_r = self.array_box[0], x_end + 1.0
-        d.place(d.pcell("ptap1", w="0.5u", l=um(stripe_r - stripe_l)), stripe_r, y_stripe, rot=90)
-        d.box("m1", stripe_l + 0.2, y_stripe + 0.1, stripe_r - 0.2, y_stripe + 0.4)
-        self.avss_label = (stripe_l + 1.0, y_stripe + 0.25)
-        # array ptap stripes joined at both ends
-        for x in (self.array_box[0] + 0.5, self.array_box[2] - 0.9):
-            d.box("m1", x, self.array_box[1], x + 0.4, y_stripe + 0.4)
+        # band 2 first, for the slots; then band 1 and the PMOS of band 2 around the slots
+        s_nmos, slots = self.centred_row("slicer_nmos", SLICER_NMOS, x0, [], middle)
+        slot_keepout = [(x - 0.6, x + 0.6) for x in slots.values()]
+        for x in slots.values():
+            assert not any(lo < x < hi for lo, hi in array_keepout), x
+        s_pmos, _ = self.centred_row("slicer_pmos", SLICER_PMOS, x0, slot_keepout, middle)
+        t_nmos, _ = self.centred_row("trim_nmos", TRIM_NMOS, x0, array_keepout + slot_keepout, middle)
+        inverters = {dev.name: x for dev, x in t_nmos}
+        t_pmos, _ = self.row(TRIM_PMOS, inverters["Min5"], array_keepout + slot_keepout)
 
-        n_top = max(dev.finger + 0.43 for dev, _ in nrow) + y_n
-        y_ch = n_top + 0.8
-        nets = self.channel_nets(nrow, prow)
-        # an empty track either side of P and Q
-        self.track_y = {net: y_ch + k * TRACK_PITCH for k, net in enumerate(nets) if net}
-        y_p = y_ch + len(nets) * TRACK_PITCH + 1.0
-        p_base = y_p + 0.9
-        p_far = p_base + max(dev.finger for dev, _ in prow)
-        y_ntap = p_far + 1.2
-        d.place(d.pcell("ntap1", w="1u", l=um(stripe_r - stripe_l)), stripe_r, y_ntap, rot=90)
-        d.box("m1", stripe_l + 0.3, y_ntap + 0.25, stripe_r - 0.3, y_ntap + 0.55)
-        d.box("nwell", stripe_l - 0.5, p_base - 1.5, stripe_r + 0.5, y_ntap + 1.5)
-        self.avdd_label = (stripe_l + 1.0, y_ntap + 0.4)
+        # pins by band: the array's tracks, the slots and the MIM's two stacks join band 1's channel
+        ends1 = self.pin_x([(t_nmos, False), (t_pmos, True)])
+        ends2 = self.pin_x([(s_pmos, False), (s_nmos, True)])
+        for x, net, _ in self.array_verticals:
+            ends1.setdefault(net, []).append(x)
+        for net, x in slots.items():
+            ends1[net].append(x)
+            ends2[net].append(x)
+        row_end = max(x + dev.width for dev, x in t_nmos + t_pmos)
+        cap_x = row_end + 2.0
+        cx = cap_x + 6.0
+        ends1["nref"].append(cx - 1.5)
+        ends1["itrim"].append(cx - 4.0)
+        spans1, spans2 = (self.spans(e) for e in (ends1, ends2))
+        track1, n1 = self.tracks(spans1, [])
+        track2, n2 = self.tracks(spans2, PAIR_TRACKS)
 
-        ends = {}
-        for dev, x in nrow:
-            self.place_device(dev, x, y_n, False, y_stripe + 0.4, ends)
-        for dev, x in prow:
-            self.place_device(dev, x, p_base, True, y_ntap + 0.25, ends)
+        # heights, from the array up
+        f = lambda rows: max(dev.finger for dev, _ in rows)
+        y_stripe1 = self.array_box[3] + 0.6
+        y_n1 = y_stripe1 + 1.0
+        y_ch1 = y_n1 + f(t_nmos) + 0.43 + 0.8
+        p1_base = y_ch1 + n1 * TRACK_PITCH + 1.9
+        y_ntap = p1_base + f(t_pmos) + 1.2
+        p2_base = y_ntap + 1.0 + 1.2
+        y_ch2 = p2_base + f(s_pmos) + 0.43 + 0.8
+        n2_base = y_ch2 + n2 * TRACK_PITCH + 1.9
+        y_stripe2 = n2_base + f(s_nmos) + 0.5
+        self.track_y = [{net: y_ch1 + k * TRACK_PITCH for net, k in track1.items()},
+                        {net: y_ch2 + (n2 - 1 - k) * TRACK_PITCH for net, k in track2.items()}]
+
+        # ptap1 stripes under band 1 and over band 2, joined to the array's at both ends; one
+        # ntap1 stripe between the PMOS rows, in their NWell
+        left, right = self.array_box[0], self.array_box[2]
+        for y in (y_stripe1, y_stripe2):
+            d.place(d.pcell("ptap1", w="0.5u", l=um(right - left)), right, y, rot=90)
+            d.box("m1", left + 0.2, y + 0.1, right - 0.2, y + 0.4)
+        for x in (left + 0.5, right - 0.9):
+            d.box("m1", x, self.array_box[1], x + 0.4, y_stripe2 + 0.4)
+        self.avss_label = (left + 2.0, y_stripe1 + 0.25)
+        nl, nr = left + 1.6, right - 1.6
+        d.place(d.pcell("ntap1", w="1u", l=um(nr - nl)), nr, y_ntap, rot=90)
+        d.box("m1", nl + 0.3, y_ntap + 0.25, nr - 0.3, y_ntap + 0.55)
+        d.box("nwell", nl - 0.5, p1_base - 1.5, nr + 0.5, p2_base + f(s_pmos) + 1.5)
+        self.avdd_label = (nl + 1.0, y_ntap + 0.4)
+
+        for dev, x in t_nmos:
+            self.place_device(dev, x, y_n1, False, y_stripe1 + 0.4, self.track_y[0])
+        for dev, x in t_pmos:
+            self.place_device(dev, x, p1_base, True, y_ntap + 0.25, self.track_y[0])
+        for dev, x in s_pmos:
+            self.place_device(dev, x, p2_base, False, y_ntap + 0.55, self.track_y[1])
+        for dev, x in s_nmos:
+            self.place_device(dev, x, n2_base, True, y_stripe2 + 0.1, self.track_y[1])
         for x, net, bottom in self.array_verticals:
-            ends.setdefault(net, []).append((x, "m2"))
-            d.box("m2", x - 0.1, bottom, x + 0.1, self.track_y[net] + 0.15)
-            d.via("via2", x, self.track_y[net], None, None)
-        self.ends = ends
-        # the MIM uses Metal5 and up only, so it sits over the channel's free end
-        self.mim(max(x_end_n, x_end_p) + 4.0 if max(x_end_n, x_end_p) + CAP_W + 12.0 > x_end else x_end - CAP_W - 7.0, y_ch)
-        spans = {net: (min(x for x, _ in pins) - 0.2, max(x for x, _ in pins) + 0.2) for net, pins in ends.items()}
-        # P and Q: neighbouring tracks of one length
-        pq = (min(spans["p"][0], spans["q"][0]), max(spans["p"][1], spans["q"][1]))
-        spans["p"] = spans["q"] = pq
-        # the bias lines beside them run at least as far
-        for net in ("itail", "itrim"):
-            spans[net] = (min(spans[net][0], pq[0]), max(spans[net][1], pq[1]))
-        for net, (lo, hi) in spans.items():
-            if hi - lo < 1.0:
-                hi = lo + 1.0
-            y = self.track_y[net]
-            d.box("m3", lo, y - TRACK_W / 2, hi, y + TRACK_W / 2)
+            d.box("m2", x - 0.1, bottom, x + 0.1, self.track_y[0][net] + 0.15)
+            d.via("via2", x, self.track_y[0][net], None, None)
+        # band 1 to band 2: one Metal2 line a slot
+        for net, x in slots.items():
+            y1, y2 = self.track_y[0][net], self.track_y[1][net]
+            d.box("m2", x - 0.1, y1 - 0.145, x + 0.1, y2 + 0.145)
+            for y in (y1, y2):
+                d.via("via2", x, y, None, None)
+        self.mim(cap_x)
+        for band, spans in enumerate((spans1, spans2)):
+            for net, (lo, hi) in spans.items():
+                y = self.track_y[band][net]
+                d.box("m3", lo, y - TRACK_W / 2, hi, y + TRACK_W / 2)
+        self.ends = [ends1, ends2]
+        self.spans_by_band = [spans1, spans2]
         self.labels()
         self.bbox = self.d.top.dbbox()
 
-    def channel_nets(self, nrow, prow):
-        nets = []
-        for dev, _ in nrow + prow:
-            for net in [dev.gate_net] + [n for _, n in dev.pins]:
-                if net not in RAILS and net not in nets:
-                    nets.append(net)
-        for net in CHANNEL_NETS:
-            if net not in nets:
-                nets.append(net)
-        # P and Q side by side between empty tracks and two quiet bias lines, the clock far away
-        for net in ("p", "q", "itail", "itrim", "nref", "clk"):
-            nets.remove(net)
-        mid = len(nets) // 2
-        return ["clk"] + nets[:mid] + ["itail", None, "p", "q", None, "itrim"] + nets[mid:] + ["nref"]
+    def spans(self, ends):
+        spans = {}
+        for net, xs in ends.items():
+            lo, hi = min(xs) - 0.2, max(xs) + 0.2
+            spans[net] = (lo, max(hi, lo + 1.0))
+        return spans
 
-    def place_device(self, dev, x, y, flip, rail_y, ends):
-        """places a device, ties its rail pins and drops verticals from the others to the channel"""
+    def tracks(self, spans, fixed, margin=0.8):
+        """track of every net, 0 beside the NMOS row
+
+        The fixed tracks come first, each named net over its own span and the empty ones over the
+        joined span of the named; every other net then takes the lowest track that is free over its
+        span, nets taken from the left.
+        """
+        used, index = {}, {}
+        named = [n for n in fixed if n]
+        if named:
+            joined = (min(spans[n][0] for n in named), max(spans[n][1] for n in named))
+        for k, net in enumerate(fixed):
+            used[k] = [spans[net] if net else joined]
+            if net:
+                index[net] = k
+        for net in sorted((n for n in spans if n not in index), key=lambda n: spans[n]):
+            lo, hi = spans[net]
+            j = 0
+            while any(lo < h + margin and hi > l - margin for l, h in used.get(j, [])):
+                j += 1
+            used.setdefault(j, []).append((lo, hi))
+            index[net] = j
+        return index, max(index.values()) + 1
+
+    def place_device(self, dev, x, y, flip, rail_y, tracks):
+        """places a device, ties its rail pins and drops verticals from the others to its channel"""
         d = self.d
-        # a pmos is mirrored, so its channel side faces down and its Activ starts at y
-        if dev.name in MIRRORED:
-            t = db.DCplxTrans(1, 180, False, x + dev.width, y + dev.finger) if flip else \
-                db.DCplxTrans(1, 180, True, x + dev.width, y)
-        else:
-            t = db.DCplxTrans(1, 0, True, x, y + dev.finger) if flip else db.DCplxTrans(1, 0, False, x, y)
+        t = self.transform(dev, x, y, flip)
         d.top.insert(db.DCellInstArray(dev.cell.cell_index(), t))
-        pins = [(px, net, dev.pin_y) for px, net in dev.pins] + [(GATE_X, dev.gate_net, dev.gate_y)]
-        for px, net, py in pins:
+        for px, net, py in self.pins(dev):
             p = t * db.DPoint(px, py)
             if net in RAILS:
                 # straight Metal1 to the stripe
@@ -508,40 +603,36 @@ class Core:
                 continue
             if px != GATE_X:
                 d.box("m1", p.x - 0.115, p.y - 0.2, p.x + 0.115, p.y + 0.2)
-            ty = self.track_y[net]
+            ty = tracks[net]
             if not flip:
                 d.box("via1", p.x - 0.095, p.y - 0.095, p.x + 0.095, p.y + 0.095)
-                d.box("m2", p.x - 0.1, p.y - 0.145, p.x + 0.1, ty + 0.145)
+                d.box("m2", p.x - 0.1, min(p.y, ty) - 0.145, p.x + 0.1, max(p.y, ty) + 0.145)
                 d.box("via2", p.x - 0.095, ty - 0.095, p.x + 0.095, ty + 0.095)
-                ends.setdefault(net, []).append((p.x, "m2"))
             else:
                 d.box("via1", p.x - 0.095, p.y - 0.095, p.x + 0.095, p.y + 0.095)
                 d.box("m2", p.x - 0.14, p.y - 0.26, p.x + 0.14, p.y + 0.26)
                 d.box("via2", p.x - 0.095, p.y - 0.095, p.x + 0.095, p.y + 0.095)
                 d.box("m3", p.x - 0.14, p.y - 0.26, p.x + 0.14, p.y + 0.26)
                 d.box("via3", p.x - 0.095, p.y - 0.095, p.x + 0.095, p.y + 0.095)
-                d.box("m4", p.x - 0.1, ty - 0.145, p.x + 0.1, p.y + 0.145)
+                d.box("m4", p.x - 0.1, min(p.y, ty) - 0.145, p.x + 0.1, max(p.y, ty) + 0.145)
                 d.box("via3", p.x - 0.095, ty - 0.095, p.x + 0.095, ty + 0.095)
-                ends.setdefault(net, []).append((p.x, "m4"))
 
-    def mim(self, x0, y_ch):
-        """MIM right of the rows: Metal5 bottom plate on nref, top plate on itrim"""
+    def mim(self, x0):
+        """MIM right of band 1's rows: Metal5 bottom plate on nref, top plate on itrim"""
         d = self.d
-        ny, iy = self.track_y["nref"], self.track_y["itrim"]
+        ny, iy = self.track_y[0]["nref"], self.track_y[0]["itrim"]
         cap = d.pcell("cmim", w=um(CAP_W), l=um(CAP_L))
         cx, cy = x0 + 6.0, ny - 3.0
         d.place(cap, cx, cy)
         # nref: a Metal5 tab off the bottom plate, down to its track
         d.box("m5", cx - 2.0, ny - 0.5, cx - 0.5, ny + 0.5)
         self.stack(cx - 1.5, ny)
-        self.ends["nref"].append((cx - 1.5, "m3"))
         # itrim: a TopMetal1 tab off the top plate, to a Metal5 island, down to its track
         tab_y = cy + CAP_L - 3.0
         d.box("tm1", cx - 5.0, tab_y - 1.0, cx + 1.0, tab_y + 1.0)
-        d.box("m5", cx - 5.0, iy - 0.3, cx - 3.0, tab_y + 0.8)
+        d.box("m5", cx - 5.0, min(iy, tab_y) - 0.3, cx - 3.0, tab_y + 0.8)
         d.box("topvia1", cx - 4.21, tab_y - 0.21, cx - 3.79, tab_y + 0.21)
         self.stack(cx - 4.0, iy)
-        self.ends["itrim"].append((cx - 4.0, "m3"))
 
     def stack(self, x, y):
         """Metal3 track up to Metal5"""
@@ -558,8 +649,8 @@ class Core:
             elif net == "avdd":
                 x, y, layer = *self.avdd_label, "m1pin"
             else:
-                xs = [px for px, _ in self.ends[net]]
-                x, y, layer = min(xs), self.track_y[net], "m3pin"
+                band = 1 if net in self.track_y[1] else 0
+                x, y, layer = self.spans_by_band[band][net][0] + 0.2, self.track_y[band][net], "m3pin"
             d.box(layer, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
             d.top.shapes(d.layers[layer]).insert(db.DText(net, db.DTrans(x, y)))
 
