@@ -156,19 +156,20 @@ doc/design_review.rst, and each design failure met on the way in doc/failures/.
 ![slicer_trim layout](doc/plots/slicer_trim_layout.png)
 
 `make layout` draws the core slicer_trim with layout/slicer_trim.py (klayout.db and the kit's
-PCells), 236.5 x 150.8 µm. From the bottom up: the trim array, the NMOS row of the slicer and
-the DAC's cascodes, switches and inverters, a Metal3 routing channel with one track a net, and
-the PMOS row with its ntap1 stripe; the MIM of the cascode gates sits over the free end of the
-channel. Matching:
+PCells), 234.6 x 143.6 µm. From the bottom up: the trim array; band 1, with the DAC's switches,
+inverters and reference cascode on an NMOS row, a Metal3 channel and a short PMOS row; one NWell and
+ntap1 stripe; band 2, the slicer alone (93 µm wide), with its PMOS row, a Metal3 channel of 17 packed
+tracks and its NMOS row under a ptap1 stripe. The MIM of the cascode gates sits right of band 1's rows.
+Matching:
 
 | Part | How it is drawn |
 |---|---|
 | input pair | each device as two halves, dummy M1 M2 M2 M1 dummy, common-centroid |
-| P and Q | their devices drawn as mirror images about the pair's centre, on neighbouring Metal3 tracks of one length (27.1 and 28.0 fF extracted) |
+| P, Q, xp and xq | their devices drawn as mirror images about the pair's centre; each net on a track of its own, with empty tracks between and beside them (11.6, 11.8, 13.9 and 16.4 fF extracted, against 27.1, 28.0, 46.4 and 43.7 fF on the earlier layout with one channel across the core) |
 | trim units | every unit its own four-device stack, 3 x 27 slots, common-centroid by bit (every group's centroid on the centre slot), a ring of dummy units; each group's stack nodes joined level by level, so LVS merges them into the schematic's stacks |
-| ties | a ptap1 stripe under every unit row and under the NMOS row, so no N+ area lies more than about 11 µm from a tie |
+| ties | a ptap1 stripe under every unit row, under band 1's NMOS row and over band 2's, so no N+ area lies more than about 11 µm from a tie |
 
-signoff/newtap_core.toml runs DRC, LVS and extraction on it (all pass, run P below);
+signoff/newtap_core.toml runs DRC, LVS and extraction on it (all pass on this layout, doc/layout.md; run P below was on the earlier one);
 layout/layout_rules.py measures LU.b and the wide-line spacing on the GDS. The benches still
 simulate the schematic: the layout key is not in signoff/newtap.toml yet, since the extracted
 core, with every unit drawn, takes about 45 CPU minutes a range run. Details in doc/layout.md.
