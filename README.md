@@ -68,7 +68,7 @@ the netlists before the present trim units and trim_ref.
 | tap_top_code / tap_bottom_code, project | 127 / 0 | 127 / 0 | 127 / 0 | 127 / 0 | P | met |
 | full_scale (µA) | 19 to 21 | 19.98 | | | P | met |
 | power (µW) | ≤ 250 | 227.1 | | | P | met |
-| core_trim_range (mV), drawn core | ≥ 40 | 35.8 on an earlier layout | | | outside CI | pending: the extracted range bench is not in CI (45 CPU minutes a run) |
+| core_trim_range (mV), drawn core | ≥ 40 | 35.835 at typical on the present layout | | | outside CI | pending: the extracted range bench is not in CI (26.1 CPU minutes a run at one corner) |
 | -10 mV lock over 20 seeds (`make offset-sweep`) | residual ≤ 2.0 | | 1.265, step 1.70 | | sweep | earlier netlists; not rerun |
 | cutoff_slow_10mv, cutoff_slow_20mv, mse_improvement, model_agreement | model | | | | | pending: model not built |
 | logic_bench, logic_reset, flow_* | logic | | | | | pending: not built |
@@ -172,7 +172,7 @@ Matching:
 signoff/newtap_core.toml runs DRC, LVS and extraction on it (all pass on this layout, doc/layout.md; run P below was on the earlier one);
 layout/layout_rules.py measures LU.b and the wide-line spacing on the GDS. The benches still
 simulate the schematic: the layout key is not in signoff/newtap.toml yet, since the extracted
-core, with every unit drawn, takes about 45 CPU minutes a range run. Details in doc/layout.md.
+core, with every unit drawn, took 26.1 CPU minutes for one range run at typical. Details in doc/layout.md.
 
 ## Benches
 

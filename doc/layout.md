@@ -123,8 +123,8 @@ P, Q, xp and xq have tracks of their own next to the NMOS row, in the order (emp
 (empty), q, (empty), xq, (empty), from the NMOS row down. The empty tracks run over the four nets' joined
 span, so no other net runs beside them, and each of P and Q has the latch node of its own side one empty
 track away. Each track runs between its own net's outermost pins (P 18.2 µm, Q 16.9 µm, xp 46.3 µm, xq
-43.4 µm). The clock, clkb, done and the gpq and gtl drivers sit left of xp's and xq's loads, so their
-tracks and verticals stay off the pair's span, apart from the gpq gates of XMrp, XMrq and XMeq.
+43.4 µm). The clock, clkb and done stay left of P's and Q's span; gpq, gtl and doneb cross it on tracks
+beyond the empty ones, and gpq reaches the gates of XMrp, XMrq and XMeq beside P and Q.
 
 Extracted wiring capacitance of the slicer's nets and of tp and tq (Magic, C only, typical; each net's
 capacitors summed, couplings included), before on the layout with one channel across the whole core and
@@ -159,9 +159,10 @@ and avss in the array. The extracted netlist holds 666 devices, 256 of them the 
 array's ring that LVS drops, the same count as before.
 
 These loads are still above the schematic's estimates (2 fF on P and Q, 1.5 fF on xp and xq) and above
-what we aimed at (P and Q under 8 fF, xp and xq under 5 fF, every other slicer net under 5 fF). Both P
-and Q, and xp and xq, must reach across the 16 µm pair: the latch inputs XMhp and XMhq and the
-cross-coupled XMln1 and XMln2 stand on either side of it.
+what we aimed at (P and Q under 8 fF, xp and xq under 5 fF, every other slicer net under 5 fF). P
+reaches both halves of XM1, 9 µm apart, and Q both halves of XM2; xp and xq reach across the pair and its
+dummies (22 µm), since the cross-coupled XMln1 and XMln2 stand on either side of it, and on to their
+loads on the left.
 
 ## Ties and wells
 
@@ -199,7 +200,7 @@ tests/test_layout_rules.py`:
 | LU.b and wide-line spacing (layout/layout_rules.py) | no violation; 14 tests pass |
 | Planted fault: b1 and b2 unit counts swapped in the map | caught by LVS (b2 levels drawn W = 3 µm against 6 µm) |
 | Area | 33,688 µm² (234.6 x 143.6 µm) |
-| core_trim_range | open: no range bench in this configuration (see below) |
+| core_trim_range | open: no range bench in this configuration; one run outside CI misses it (see below) |
 
 LVS reads a copy of the schematic made by `make layout` without the `cparasitic` wire loads of slicer.sp
 and trim_dac.sp. The sign-off's LVS refuses ideal elements, and these loads stand for the wiring that the
@@ -207,9 +208,28 @@ layout now draws. The copy goes once the loads are removed from the two schemati
 
 ## Not done yet
 
-RANGE_RESULTS
+- The row core_trim_range is not met and has no bench in signoff/newtap_core.toml. The range bench ran once on this
+  layout, outside CI, at typ_27C_1v20 with no mismatch: a scratch configuration with only the range
+  bench, the rows trim_range_low, trim_range_high, trim_centre_step and trim_step_against_reference,
+  and the layout key for slicer_trim, run by `signoff sim CONFIG range --corner typ_27C_1v20 --samples 0`
+  on one core. Both slicers of the bench are then the extracted core. The steps pass, but the whole
+  range sits 11 mV low (-57.6 / +35.8 mV), so trim_range_high and core_trim_range miss. The same run on
+  a variant of this layout with the clock logic and the sign latch swapped in band 2 (P 11.2 fF, Q
+  11.5 fF, not committed) gave -44.155 / +45.675 mV with a centre step of 1.605 mV and a step ratio of
+  1.098, so the shift follows small changes in the slicer's wiring and its cause is not found yet.
+  ss_m40C_1v08 and ff_85C_1v32 were not run.
+
+| Range bench at typ_27C_1v20 | low_mv | high_mv | cover_mv | centre_step_mv | step_31_32_mv | step_ratio | CPU minutes |
+|---|---|---|---|---|---|---|---|
+| schematic, with the estimated wire loads (run P) | -44.795 | 45.595 | 44.795 | 1.47 | 1.45 | 1.012 | 6.6 |
+| extracted, one channel across the core, earlier units and slicer (P 27.1 fF, Q 28.0 fF) | -53.0 | 35.8 | 35.8 | 1.38 | 0.46 | | about 45 |
+| extracted, this layout (P 11.6 fF, Q 11.8 fF) | -57.595 | 35.835 | 35.835 | 1.51 | 1.61 | 1.033 | 26.1 |
+
 - P and Q (11.6 and 11.8 fF), xp and xq (13.9 and 16.4 fF) and most other slicer nets stay above the
-  aims of 8, 5 and 5 fF, and xp and xq are 17% apart.
+  aims of 8, 5 and 5 fF, and xp and xq are 17% apart. Tried on the way and not kept: XMeq drawn whole
+  instead of in two halves (P 9.1 fF, Q 9.4 fF, 3.8% apart); P, Q, xp and xq beside the PMOS row
+  instead of the NMOS row (P 10.9 fF, Q 10.7 fF, xp 14.5 fF, xq 17.5 fF); a 0.85 µm gap between row
+  devices instead of 1 µm (P 12.2 fF, Q 12.1 fF).
 - The tp and tq lines between the bands stand 15.6 and 16.3 µm from the middle, not at mirror places.
 - The tail mirror XMtd and XMt (40/2 µm, four fingers each) are placed side by side, not interleaved.
 - The trim units' Metal1 gate lines and the array's ptap1 stripes make nref and avss large nets (1.47 pF
