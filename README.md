@@ -171,21 +171,25 @@ Matching:
 
 signoff/newtap_core.toml runs DRC, LVS and extraction on it (all pass on this layout, doc/layout.md; run P below was on the earlier one);
 layout/layout_rules.py measures LU.b and the wide-line spacing on the GDS. The benches still
-simulate the schematic: the layout key is not in signoff/newtap.toml yet, since the extracted
-core, with every unit drawn, took 26.1 CPU minutes for one range run at typical. Details in doc/layout.md.
+simulate the schematic. On this layout's extraction the range bench misses: -57.6 / +35.8 mV at
+typical (26.1 CPU minutes with every unit drawn) and -54.6 / +37.0 mV with a step ratio of 1.098 at
+ss_m40C_1v08 (6.2 CPU minutes once scripts/merge_parallel.py has merged the parallel units and dropped
+the shorted dummies, doc/failures/core_extracted_cpu.md), so the slicer is to be sized for the drawn
+loads before the benches take the extracted netlist. Details in doc/layout.md.
 
 ## Benches
 
 Every bench is a plain ngspice deck in benches/ that drives its inputs through 1 kΩ with real
-edges, clocks through a kit inverter, loads each block with its next stage (the sign with a
+edges, clocks through a kit inverter from a repeated PWL whose edges are inner corners (a PULSE
+source let one time step take a whole edge, doc/failures/ff_timestep_stop.md), loads each block with its next stage (the sign with a
 kit flip-flop, the weight outputs with a diode-connected PMOS each) and starts from a supply
 ramp where the logic runs. The logic and the threshold searches run through d_cosim; every
 mixed-mode bench prints no figure when a sign or code was unknown.
 
 | Bench | Circuit | Sequence | Figures |
 |---|---|---|---|
-| offset | slicer_trim, trim_ref, bias, logic | 10 µs start-up, reset, search at code 32, lock on a DC level (parameter level, +10 mV unless a row sets it) in fast mode and then in slow mode until the code has stepped to a neighbour and back (at most 240 cycles), hold, search the held threshold, search one code towards the input; the run stops once the last search is done | before_mv, residual_mv (absolute), residual_signed_mv, held_code, bump_dir, held_step_mv |
-| range | slicer_trim, trim_ref, bias, a second slicer_trim held in reset for the static step | searches at codes 32, 0, 63, 31, 33 and the codes that hold ±34 mV, codes forced through kit buffers | low_mv, high_mv, step_31_32_mv, step_lo_mv, step_hi_mv, centre_step_mv, dc_step_mv, step_ratio, compression |
+| offset | slicer_trim, trim_ref, bias, logic | 15 µs start-up, reset, search at code 32, lock on a DC level (parameter level, +10 mV unless a row sets it) in fast mode and then in slow mode until the code has stepped to a neighbour and straight back, both steps in slow mode (at most 300 cycles), hold, search the held threshold, search one code towards the input; the run stops once the last search is done | before_mv, residual_mv (absolute), residual_signed_mv, held_code, bump_dir, held_step_mv |
+| range | slicer_trim, trim_ref, bias, a second slicer_trim held in reset for the static step | 15 µs start-up, searches at codes 32, 0, 63, 31, 33 and the codes that hold ±34 mV, codes forced through kit buffers | low_mv, high_mv, step_31_32_mv, step_lo_mv, step_hi_mv, centre_step_mv, dc_step_mv, step_ratio, compression |
 | settle | both slicer_trim, trim_ref, bias, logic | 6 µs start-up, reset, push e to code 0 and g to code 63 with ∓100 mV DC, then 20 mV peak sines with +10 and -10 mV offsets, fast mode | e_cycles, g_cycles, push_e_code, push_g_code |
 | wdac | weight_dac, bias, tap load | one DC sweep over the 128 codes, then code 127 with iwp forced to 0.45 V and to avdd, and code 0 with iwn forced | dnl_lsb, inl_lsb, min_step_lsb, full_scale_ua, fs_low_ua, fs_high_ua, compliance_pct |
 | tap | the whole circuit and the logic | 6 µs start-up, reset (15 cycles), quadrature lock (60), in-phase (80), anti-phase (150), fast mode | rate, top_code, bottom_code, full_scale_ua, avdd_uw |

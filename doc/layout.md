@@ -225,6 +225,12 @@ layout now draws. The copy goes once the loads are removed from the two schemati
 | extracted, one channel across the core, earlier units and slicer (P 27.1 fF, Q 28.0 fF) | -53.0 | 35.8 | 35.8 | 1.38 | 0.46 | | about 45 |
 | extracted, this layout (P 11.6 fF, Q 11.8 fF) | -57.595 | 35.835 | 35.835 | 1.51 | 1.61 | 1.033 | 26.1 |
 
+- The same layout's extraction with its parallel devices merged and its shorted dummies dropped
+  (scripts/merge_parallel.py, doc/failures/core_extracted_cpu.md), given to the range bench as the
+  netlist of slicer_trim in a scratch configuration, at ss_m40C_1v08 with no mismatch: -54.615 /
+  +37.015 mV, cover 37.015 mV, centre step 1.495 mV, static step 1.3616 mV, step ratio 1.098,
+  compression 0.983, in 6.2 CPU minutes (the schematic: 5.3). The range is off centre there too, and
+  the step ratio misses its 1.05.
 - P and Q (11.6 and 11.8 fF), xp and xq (13.9 and 16.4 fF) and most other slicer nets stay above the
   aims of 8, 5 and 5 fF, and xp and xq are 17% apart. Tried on the way and not kept: XMeq drawn whole
   instead of in two halves (P 9.1 fF, Q 9.4 fF, 3.8% apart); P, Q, xp and xq beside the PMOS row
