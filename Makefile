@@ -61,15 +61,24 @@ signoff: cosim layout
 # The corner is the one with the largest held step over the 20 seeds at +10 mV in the last whole run
 # (run P: 1.66 mV at ff_85C_1v32, against 1.59 typical and 1.51 at ss_m40C_1v08).
 OFFSET_SWEEP_CORNER ?= ff_85C_1v32
-.PHONY: offset-sweep
+.PHONY: offset-sweep offset-sweep-record
 offset-sweep: deps cosim
 	@mkdir -p build; status=0; \
 	signoff sim signoff/newtap.toml offset --corner $(OFFSET_SWEEP_CORNER) --at level=-0.01 -j $(SWEEP_JOBS) --out build/offset_sweep > build/offset_sweep.log 2>&1 || status=$$?; \
+	echo $$status > build/offset_sweep.status; \
+	$(MAKE) --no-print-directory offset-sweep-record; \
+	exit $$status
+
+# doc/offset_sweep.md from the log and run folders of the last offset-sweep
+offset-sweep-record:
+	@status=$$(cat build/offset_sweep.status); \
 	{ echo "# Offset bench at -10 mV over 20 seeds"; echo; \
 	  echo "Written by \`make offset-sweep\`, which runs \`signoff sim signoff/newtap.toml offset --corner $(OFFSET_SWEEP_CORNER) --at level=-0.01\` on the schematic."; \
-	  echo "The corner is the one with the largest local step in the 20-seed runs at +10 mV. signoff sim applies the level to every row of the bench, so each row line below is a -10 mV run, whatever its name; exit status $$status."; \
-	  echo; echo '```'; cat build/offset_sweep.log; echo '```'; } > doc/offset_sweep.md; \
-	exit $$status
+	  echo "The corner is the one with the largest local step in the 20-seed runs at +10 mV. signoff sim applies the level to every row of the bench, so each row line below is a -10 mV run, whatever its name; exit status $$status. The rows that run once a corner are judged here on the one nominal run; when its residual is far below the 2 mV limit, signoff doubts that residual_mv is in mV and leaves those rows not measured, which makes the exit status non-zero."; \
+	  echo; echo '```'; cat build/offset_sweep.log; echo '```'; echo; \
+	  echo "Each seed, from its run log by scripts/seed_table.py (largest is the maximum over the runs with a figure):"; echo; \
+	  python3 scripts/seed_table.py build/offset_sweep/spec/offset $(OFFSET_SWEEP_CORNER)_level_-0.01 residual_mv held_step_mv before_mv held_code; \
+	} > doc/offset_sweep.md
 
 # trim reference settling after the supply ramp and itr_a's headroom, three corners, recorded in doc/
 .PHONY: power-up
@@ -128,13 +137,25 @@ crossings: deps cosim
 	exit $$status
 
 # local trim steps at 31/32 and 47/48 over 20 seeds at the slow and fast corners, recorded in doc/
-.PHONY: dr3-sweep
+.PHONY: dr3-sweep dr3-sweep-record
 dr3-sweep: deps cosim
 	@mkdir -p build; status=0; \
-	command="signoff sim benches/dr3.toml range --corner ss_m40C_1v08,ff_85C_1v32 --samples 20 -j $(SWEEP_JOBS)"; \
-	$$command --out build/dr3_sweep > build/dr3_sweep.log 2>&1 || status=$$?; \
-	{ echo "# Local trim steps at 31/32 and 47/48 over 20 seeds"; echo; \
-	  echo "Written by \`make dr3-sweep\`, which runs \`$$command\` on the schematic; exit status $$status."; \
-	  echo "The rows of benches/dr3.toml set local = 1 on the range bench, whose last two searches then run at codes 47 and 48 in place of the pair that holds +34 mV. step_31_32_mv is the step from code 31 to 32 and step_hi_mv the step from 47 to 48, each against the 1.9 mV bound that the offset bench holds the local step to. The nominal lines are the included trim-range rows, at local = 0."; \
-	  echo; echo '```'; cat build/dr3_sweep.log; echo '```'; } > doc/dr3_sweep.md; \
+	$(DR3_COMMAND) -j $(SWEEP_JOBS) --out build/dr3_sweep > build/dr3_sweep.log 2>&1 || status=$$?; \
+	echo $$status > build/dr3_sweep.status; \
+	$(MAKE) --no-print-directory dr3-sweep-record; \
 	exit $$status
+
+DR3_COMMAND := signoff sim benches/dr3.toml range --corner ss_m40C_1v08,ff_85C_1v32 --samples 20
+
+# doc/dr3_sweep.md from the log and run folders of the last dr3-sweep
+dr3-sweep-record:
+	@status=$$(cat build/dr3_sweep.status); \
+	{ echo "# Local trim steps at 31/32 and 47/48 over 20 seeds"; echo; \
+	  echo "Written by \`make dr3-sweep\`, which runs \`$(DR3_COMMAND)\` on the schematic; exit status $$status."; \
+	  echo "The rows of benches/dr3.toml set local = 1 on the range bench, whose last two searches then run at codes 47 and 48 in place of the pair that holds +34 mV. step_31_32_mv is the step from code 31 to 32 and step_hi_mv the step from 47 to 48, each against the 1.9 mV bound that the offset bench holds the local step to. The nominal lines are the included trim-range rows, at local = 0."; \
+	  echo; echo '```'; cat build/dr3_sweep.log; echo '```'; \
+	  for corner in ss_m40C_1v08 ff_85C_1v32; do \
+	    echo; echo "$$corner, each seed from its run log by scripts/seed_table.py (largest is the maximum over the runs with a figure):"; echo; \
+	    python3 scripts/seed_table.py build/dr3_sweep/spec/range $${corner}_local_1 step_31_32_mv step_hi_mv centre_step_mv; \
+	  done; \
+	} > doc/dr3_sweep.md

@@ -28,7 +28,10 @@ Vdvdd dvdd 0 dc {dvdd} pwl(0 0 200n {dvdd})
 * point that lands a rounding step short of that corner leaves the edge without the breakpoint at
 * its end, so one step of about 0.4 ns takes the whole edge and the Newton iteration of the slicer
 * diverges (failure note "Offset run stopped at ff_85C_1v32"). Here every edge is an inner corner.
-Vck ckb 0 dc 0 pwl(0 0 10n 0 10.1n {dvdd} 35n {dvdd} 35.1n 0 50n 0) td={tclk-35n} r=0
+* The flat corners every 50 ps from 0.25 to 1.0 ns after ckb rises are breakpoints only (the level
+* stays dvdd): they keep the time steps short where the latch starts to regenerate, since a step
+* of tens of ps there let the slicer's Newton iterates run away (same note, second mechanism).
+Vck ckb 0 dc 0 pwl(0 0 10n 0 10.1n {dvdd} 10.25n {dvdd} 10.30n {dvdd} 10.35n {dvdd} 10.40n {dvdd} 10.45n {dvdd} 10.50n {dvdd} 10.55n {dvdd} 10.60n {dvdd} 10.65n {dvdd} 10.70n {dvdd} 10.75n {dvdd} 10.80n {dvdd} 10.85n {dvdd} 10.90n {dvdd} 10.95n {dvdd} 11.00n {dvdd} 35n {dvdd} 35.1n 0 50n 0) td={tclk-35n} r=0
 Xckinv clk ckb dvdd 0 sg13g2_inv_1
 
 * the blocks

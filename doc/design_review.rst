@@ -40,7 +40,8 @@ still on the pending list (signoff/pending).
      - Budget from the residual back: largest local step 1.9 mV, replica σ(Vos)/ΔV ≤ 3%, trim
        units sized for σu ≤ 1%.
      - offset bench prints the held code and its local step over 20 seeds at every corner, held
-       to 1.9 mV by a project row; the 31/32 and 47/48 seed sweep is not yet built
+       to 1.9 mV by a project row; `make dr3-sweep` holds the 31/32 and 47/48 steps over 20
+       seeds at ss_m40C_1v08 and ff_85C_1v32 (at most 1.75 mV, doc/dr3_sweep.md); covered
    * - DR4
      - A gate-switched tail restarts at half current while the trim sinks draw full current, so
        the clocked step differs from the static one.
@@ -119,7 +120,9 @@ still on the pending list (signoff/pending).
        Each group of n units is one stack n units wide, which draws as n separate units would
        within 1% of σ; 81 separate stacks made the slicer benches too slow for CI
        (doc/failures/trim_unit_instances.md). Every unit its own instance stays on the pending list.
-     - offset bench over 20 seeds at every corner; DR3 seed sweep not yet (pending list)
+     - offset bench over 20 seeds at every corner; `make dr3-sweep` (20 seeds at
+       ss_m40C_1v08 and ff_85C_1v32, doc/dr3_sweep.md): local steps at 31/32 and 47/48 at most 1.56
+       and 1.53 mV at ss, 1.75 and 1.68 mV at ff, one run a corner stopped (DR15)
    * - DR14
      - The bench bumped the held code up, so holding the upper code of a toggle measured the
        step above it and never the step that bounds the residual.
@@ -139,9 +142,12 @@ still on the pending list (signoff/pending).
        voltage limiting, and every retry started from the runaway iterate, NaN); (2) an attempt of
        tens of ps 0.5 ns into an evaluation, during the latch's regeneration, runs away the same
        way. Mended for (1): every bench's clock is a repeated PWL whose edges are inner corners,
-       the same waveform; the four stopped runs of run P then complete. (2) is open: one of ten ff
-       seeds stops so. The latch tail and ng1 are held through reset (earlier fix).
-       doc/failures/ff_timestep_stop.md.
+       the same waveform; the four stopped runs of run P then complete. For (2), which stopped one
+       run of run Q and two of the 40 runs of `make dr3-sweep`, the clock has flat corners every
+       50 ps from 0.25 to 1.0 ns after ckb rises, breakpoints only, so no step in the window where
+       the runaways began is longer than 50 ps; the three stopped decks then complete. Not a proof
+       for every step sequence (the ss stop lay at 2.6 ns). The latch tail and ng1 are held through
+       reset (earlier fix). doc/failures/ff_timestep_stop.md.
      - offset, range and tap benches at ff_85C_1v32 and the crossing rows; runs that stop are
        on the pending list
    * - DR16
@@ -159,7 +165,9 @@ still on the pending list (signoff/pending).
      - One offset deck with a level parameter. CI runs -10 mV, +34 mV and -34 mV once at every
        corner (rows residual_offset_negative, residual_offset_34mv,
        residual_offset_minus_34mv), and `make offset-sweep` runs -10 mV over 20 seeds at
-       ss_m40C_1v08 into doc/offset_sweep.md (run on the earlier trim units; not rerun).
+       ff_85C_1v32, the corner with the largest local step, into doc/offset_sweep.md: every seed
+       completes, residual at most 1.485 mV, local step at most 1.69 mV (on the clock before the
+       regeneration corners of DR15).
      - offset bench; covered
    * - DR18
      - Review of the ratiometric trim_ref: over 54 DC crossings the centre step (2·Iu/gm, DC

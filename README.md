@@ -34,42 +34,46 @@ means that everything that failed is listed in signoff/pending, which CI prints.
 ## Results
 
 Figures are from the schematic with the kit's estimated wire loads: the core is drawn and passes
-DRC, LVS and extraction, but the benches do not simulate its extracted netlist yet. Run **P** is
-`signoff run signoff/newtap.toml` on the sources of commit 2d1efe9 (later commits change only docs),
-47 minutes on 8 cores. **C3** is `.ci/run` on a clean clone of commit 2d1efe9 with an empty HOME: pytest 81 passed, SIGNOFF OPEN for both configurations, exit 0, 45 minutes, with every row's text equal to run P's. Mismatch rows give the
-worst of the 20 seeds that have a figure. **sweep** and **power-up** are earlier make targets, run on
-the netlists before the present trim units and trim_ref.
+DRC, LVS and extraction, but the benches do not simulate its extracted netlist yet. Run **Q** is
+`signoff run signoff/newtap.toml -j 5` on the sources of this commit's sign-off (SIGNOFF OPEN, exit 0,
+60 minutes on 5 cores beside a sweep, 275 CPU minutes with the planted fault). Mismatch rows give the
+worst of the 20 seeds that have a figure. **sweep** is `make offset-sweep` and **dr3** `make dr3-sweep`,
+run on the same sources (doc/offset_sweep.md, doc/dr3_sweep.md); **crossings** is `make crossings`
+(doc/crossings.md).
 
 | Row | Limit | typ_27C_1v20 | ss_m40C_1v08 | ff_85C_1v32 | Run | Status |
 |---|---|---|---|---|---|---|
-| residual_offset (mV, 20 seeds) | ≤ 2.0 | 1.425 (18 of 20) | 1.365 | 1.295 (15 of 20) | P | pending: 3 runs stop with 'timestep too small' (DR15), 3 fail the bench's toggle check, 1 (ff seed 9) holds code 63 below the level |
-| residual_offset_1mv, stretch | ≤ 1.0 | | | | P | stretch, not measured (the same 7 runs) |
-| offset_before_trim (mV, 20 seeds) | reported | -22.4 to 10.6 | -12.0 to 7.0 | -39.7 to 22.0 | P | reported; twice as wide as before (doc/failures/offset_before_trim_spread.md) |
-| largest_local_step (mV, 20 seeds), project | ≤ 1.9 | 1.59 | 1.51 | 1.66 | P | pending with residual_offset |
-| residual_offset_negative (mV), project | ≤ 2.0 | 1.045 | 0.085 | 0.115 | P | met |
-| residual_offset_34mv (mV), project | ≤ 2.0 | 0.655 | void | void | P | pending: the lock fails the bench's toggle check at ss and ff |
-| residual_offset_minus_34mv (mV), project | ≤ 2.0 | 0.715 | 1.115 | 0.575 | P | met |
-| trim_range_low (mV) | ≤ -40 | -44.80 | -42.56 | -45.12 | P | met |
-| trim_range_high (mV) | ≥ 40 | 45.60 | 43.48 | 46.08 | P | met |
-| trim_centre_step (mV), project | 1.30 to 1.60 | 1.47 | 1.38 | 1.55 | P | met |
-| trim_step_against_reference, project | 0.95 to 1.05 | 1.012 | 1.035 | 1.030 | P | met |
-| trim_step_compression, project | ≤ 1.05 | 1.034 | 1.014 | 0.981 | P | met |
-| crossing ff, 1.08 V: low / high / centre step / ratio / compression, project | as above, step 1.33 to 1.60 | | | -44.00 / +45.12 / 1.49 / 1.015 / 1.040 | P | met |
-| crossing ss, rsh_rppd 234: low / high / centre step / ratio / compression, project | as above | | -42.72 / +43.80 / 1.405 / 1.0499 / 0.989 | | P | met; rsh_sim 230.4 Ω/sq |
-| crossing ff, -40 C, rsh_rppd 286, project | as above | | | void | P | pending: 'timestep too small' at node ct (DR15) |
-| settle_e (cycles) | ≤ 200 | 56 to 59 over the corners | | | P | met |
-| settle_g (cycles) | ≤ 200 | 68 to 196 over the corners, 196 at ss | | | P | met, 2% margin at ss |
-| wdac_dnl (LSB, 20 seeds) | ≤ 0.5 | 0.097 worst (ss) | | | P | met |
-| wdac_monotonic (LSB, 20 seeds) | ≥ 0 | 0.903 worst (ss) | | | P | met |
-| wdac_inl (LSB, 20 seeds), stretch | ≤ 0.5 | 0.421 worst (ss) | | | P | stretch, met |
-| wdac_full_scale_at_045 (µA), project | 19 to 21 | 20.09 | | | P | met |
-| wdac_compliance (%), project | ≤ 2 | 0.12 to 0.50 over the corners | | | P | met |
-| adapt_rate (codes/cycle); adapt_rate_typical, project | ≥ 0.8 | 0.887 | 0.887 | 0.887 | P | met at every corner |
-| tap_top_code / tap_bottom_code, project | 127 / 0 | 127 / 0 | 127 / 0 | 127 / 0 | P | met |
-| full_scale (µA) | 19 to 21 | 19.98 | | | P | met |
-| power (µW) | ≤ 250 | 227.1 | | | P | met |
+| residual_offset (mV, 20 seeds) | ≤ 2.0 | 1.435 | 1.375 | 1.465 (18 of 20) | Q | pending: ff seed 10 stops with 'timestep too small' in the latch's regeneration (DR15, second mechanism), ff seed 9 holds code 63 below the level |
+| residual_offset_1mv, stretch | ≤ 1.0 | | | | Q | stretch, not measured (the same 2 runs) |
+| offset_before_trim (mV, 20 seeds) | reported | -22.4 to 10.6 | -12.0 to 7.0 | -34.6 to 22.0 (18 of 20) | Q | reported; seed 9 at ff was -39.7 mV in the previous whole run (doc/failures/offset_before_trim_spread.md) |
+| largest_local_step (mV, 20 seeds), project | ≤ 1.9 | 1.59 | 1.51 | 1.66 (18 of 20) | Q | pending with residual_offset |
+| residual_offset_negative (mV), project | ≤ 2.0 | 1.055 | 0.085 | 0.055 | Q | met |
+| residual_offset_34mv (mV), project | ≤ 2.0 | 0.665 | 0.095 | 0.315 | Q | met |
+| residual_offset_minus_34mv (mV), project | ≤ 2.0 | 0.735 | 1.115 | 0.545 | Q | met |
+| trim_range_low (mV) | ≤ -40 | -46.71 | -43.60 | -48.19 | Q | met |
+| trim_range_high (mV) | ≥ 40 | 46.66 | 43.99 | 48.11 | Q | met |
+| trim_centre_step (mV), project | 1.30 to 1.60 | 1.48 | 1.38 | 1.55 | Q | met |
+| trim_step_against_reference, project | 0.95 to 1.05 | 1.008 | 1.030 | 1.011 | Q | met |
+| trim_step_compression, project | ≤ 1.05 | 1.007 | 1.029 | 1.013 | Q | met |
+| crossing ff, 1.08 V: low / high / centre step / ratio / compression, project | as above, step 1.33 to 1.60 | | | -47.18 / +47.18 / 1.515 / 1.012 / 0.983 | Q | met |
+| crossing ss, rsh_rppd 234: low / high / centre step / ratio / compression, project | as above | | -43.42 / +44.12 / 1.405 / 1.047 / 1.025 | | Q | met; rsh_sim 230.4 Ω/sq |
+| crossing ff, -40 C, rsh_rppd 286: low / high / centre step / ratio / compression, project | as above | | | -46.70 / +46.67 / 1.475 / 1.015 / 1.003 | Q | met; rsh_sim 281.6 Ω/sq |
+| local steps 31/32 and 47/48 over 20 seeds (DR3) | ≤ 1.9 | | 1.56 / 1.53 (19 of 20) | 1.75 / 1.68 (19 of 20) | dr3 | within 1.9 mV; one run a corner stops with 'timestep too small' (DR15) |
+| every other crossing of the corners (slow and cold at 1.32 V, slow and hot, fast and hot at 1.08 V, fast and cold, passives) | as above | | | | crossings | met, every figure in doc/crossings.md |
+| settle_e (cycles) | ≤ 200 | 56 to 59 over the corners | | | Q | met |
+| settle_g (cycles) | ≤ 200 | 68 to 196 over the corners, 196 at ss | | | Q | met, 2% margin at ss |
+| wdac_dnl (LSB, 20 seeds) | ≤ 0.5 | 0.097 worst (ss) | | | Q | met |
+| wdac_monotonic (LSB, 20 seeds) | ≥ 0 | 0.903 worst (ss) | | | Q | met |
+| wdac_inl (LSB, 20 seeds), stretch | ≤ 0.5 | 0.421 worst (ss) | | | Q | stretch, met |
+| wdac_full_scale_at_045 (µA), project | 19 to 21 | 20.09 | | | Q | met |
+| wdac_compliance (%), project | ≤ 2 | 0.12 to 0.50 over the corners | | | Q | met |
+| adapt_rate (codes/cycle); adapt_rate_typical, project | ≥ 0.8 | 0.887 | 0.887 | 0.887 | Q | met at every corner |
+| tap_top_code / tap_bottom_code, project | 127 / 0 | 127 / 0 | 127 / 0 | 127 / 0 | Q | met |
+| full_scale (µA) | 19 to 21 | 19.98 | 18.25 | 22.08 | Q | met at typical, where the row holds; it follows ibias, a V/R current of the rppd type |
+| power (µW) | ≤ 250 | 227.1 | 181.1 | 282.0 | Q | met at typical, where the row holds |
+| planted circuit fault (trim_ref's output mirror typed 4 µm wide) | caught | | | | Q | caught by trim_centre_step |
 | core_trim_range (mV), drawn core | ≥ 40 | 35.835 at typical on the present layout | | | outside CI | pending: the extracted range bench is not in CI (26.1 CPU minutes a run at one corner) |
-| -10 mV lock over 20 seeds (`make offset-sweep`) | residual ≤ 2.0 | | 1.265, step 1.70 | | sweep | earlier netlists; not rerun |
+| -10 mV lock over 20 seeds (`make offset-sweep`) | residual ≤ 2.0 | | | 1.485, local step 1.69 (20 of 20) | sweep | met, on the benches before the clock's regeneration corners |
 | cutoff_slow_10mv, cutoff_slow_20mv, mse_improvement, model_agreement | model | | | | | pending: model not built |
 | logic_bench, logic_reset, flow_* | logic | | | | | pending: not built |
 
@@ -91,8 +95,10 @@ it needs:
 | `make sim` | builds the logic for d_cosim, runs the whole circuit at typical (tap bench) and writes doc/plots/tap_codes.png |
 | `make test` | builds the logic, runs the measurement tests (pytest), then `signoff run` on every configuration in signoff/, and prints the pending list and the CPU minutes of every bench |
 | `make layout` | draws the core slicer_trim (build/gds/slicer_trim.gds) and the wire-load-free schematic copy that its LVS reads (doc/layout.md) |
-| `make crossings` | outside CI: the range and wdac benches once at each crossing of the corners, recorded in doc/crossings.md; written, not run yet |
-| `make dr3-sweep` | outside CI: the local steps at codes 31/32 and 47/48 over 20 seeds at ss_m40C_1v08 and ff_85C_1v32 (benches/dr3.toml), recorded in doc/dr3_sweep.md; written, not run yet |
+| `make crossings` | outside CI: the range and wdac benches once at each crossing of the corners, recorded in doc/crossings.md |
+| `make dr3-sweep` | outside CI: the local steps at codes 31/32 and 47/48 over 20 seeds at ss_m40C_1v08 and ff_85C_1v32 (benches/dr3.toml), recorded in doc/dr3_sweep.md |
+| `make offset-sweep` | outside CI: the -10 mV lock over 20 seeds at ff_85C_1v32, recorded in doc/offset_sweep.md |
+| `make power-up` | outside CI: the trim reference's settling after the supply ramp and the lowest P and Q at each corner, recorded in doc/power_up.md |
 
 CI runs `.ci/run`, which installs what it uses and calls `make test`.
 
@@ -169,7 +175,7 @@ Matching:
 | trim units | every unit its own four-device stack, 3 x 27 slots, common-centroid by bit (every group's centroid on the centre slot), a ring of dummy units; each group's stack nodes joined level by level, so LVS merges them into the schematic's stacks |
 | ties | a ptap1 stripe under every unit row, under band 1's NMOS row and over band 2's, so no N+ area lies more than about 11 µm from a tie |
 
-signoff/newtap_core.toml runs DRC, LVS and extraction on it (all pass on this layout, doc/layout.md; run P below was on the earlier one);
+signoff/newtap_core.toml runs DRC, LVS and extraction on it (all pass on this layout, doc/layout.md);
 layout/layout_rules.py measures LU.b and the wide-line spacing on the GDS. The benches still
 simulate the schematic. On this layout's extraction the range bench misses: -57.6 / +35.8 mV at
 typical (26.1 CPU minutes with every unit drawn) and -54.6 / +37.0 mV with a step ratio of 1.098 at
@@ -208,14 +214,18 @@ sample the recorded codes once a cycle; the DAC linearity from scripts/wdac_line
 ngspice's analysis time, one thread a run, on this 8-core machine; signoff runs up to eight runs
 at once.
 
-| Bench | Runs in CI | CPU minutes, run P | CPU minutes, run C2 (before) |
+| Bench | Runs in CI | CPU minutes, run Q | CPU minutes, run P (before) |
 |---|---|---|---|
-| offset | 20 seeds × 3 corners at +10 mV, and -10, +34, -34 mV once a corner | 164.4 for 69 runs | 192.6 for 69 runs |
-| range | 3 corners and 3 crossings | 34.0 for 6 runs | 11.0 for 3 runs |
-| settle | 3 | 45.8 | 31.2 |
-| tap | 3 | 63.4 | 47.5 |
-| wdac | 20 seeds × 3 corners, one DC sweep a run | 18.2 for 63 runs | 44.9 for 63 runs |
-| all | 144 | 325.7, 47 minutes on 8 cores | 327.2, 55 minutes |
+| offset | 20 seeds × 3 corners at +10 mV, and -10, +34, -34 mV once a corner | 124.0 for 69 runs | 164.4 for 69 runs |
+| range | 3 corners and 3 crossings, and 3 runs of the planted fault | 42.3 for 9 runs | 34.0 for 6 runs |
+| settle | 3 | 33.9 | 45.8 |
+| tap | 3 | 61.0 | 63.4 |
+| wdac | 20 seeds × 3 corners, one DC sweep a run | 13.8 for 63 runs | 18.2 for 63 runs |
+| all | 147 | 275.0, 60 minutes on 5 cores beside a 3-job sweep | 325.7, 47 minutes on 8 cores |
+
+Run P is the whole run of the previous sources (commit 2d1efe9); its clean-clone CI, run C3, took 45
+minutes. Run Q adds the planted circuit fault, whose three range runs at the corners take 347 s
+of the run's time.
 
 signoff/newtap_core.toml adds DRC, LVS, extraction and the planted layout fault, about a minute;
 it simulates nothing yet. The specification's 30-minute aim is missed (pending list); the
@@ -226,8 +236,9 @@ Every group of trim units is one stack in the simulated netlist: with 81 separat
 run took over 20 minutes and a settle run over 40 (doc/failures/trim_unit_instances.md). The
 offset bench now locks until the code toggles and stops when its last search is done (about 40%
 fewer time points a run, doc/failures/offset_cpu.md), and the wdac bench sweeps its codes in one DC
-analysis, with the same currents to 2.4 pA. A range, settle or tap run takes 33 to 54% longer
-than in run C2; where that time goes was not measured.
+analysis, with the same currents to 2.4 pA. In run P a range, settle or tap run took 33 to 54% longer
+than in the run before it (C2), and in run Q the offset and settle benches took 25% less than in run
+P; where that time goes was not measured.
 
 The tap and settle sequences have no slack to cut. The anti-phase window of the tap bench is 150
 cycles for 127 codes, which a weight at the row's limit of 0.8 codes a cycle would need 159 cycles
@@ -246,13 +257,12 @@ The design follows NEWTAP architecture, with these changes.
 | The slicer ends its own evaluation and precharges P and Q once decided | a trim unit drain pulled to 0 V took tens of ns to recover (doc/failures/trim_unit_drains.md) |
 | A trim bit is one stack of four devices 2^k units wide (w = 2^k·1.5 µm, ng = 2^k), not 2^k separate stacks; the layout draws every unit and joins each group's stack nodes | 81 separate stacks made a range run take over 20 minutes; a stack 2^k units wide draws within 1% of σ of separate units (doc/failures/trim_unit_instances.md) |
 | ibias is a V/R current of the rppd type, and trim_ref's ΔV is a copy of it through an rppd resistor alone | a share of avdd or a constant ibias left the step follow the supply or the sheet resistance, wider than its window (design review DR12) |
-| The port table asks for 15 µs of reset after power-up; the range and offset benches hold the clock in reset for 15 µs, the tap and settle benches for 6 µs, so their first cycles run before the trim units have settled | the trim units settle within 1% in 9.5 to 12 µs through their gate capacitance (the trim_ref review's transient, DR24); `make power-up` (doc/power_up.md) ran on the earlier 0.5/40 units, 4.6 to 6.8 µs |
+| The port table asks for 15 µs of reset after power-up; the range and offset benches hold the clock in reset for 15 µs, the tap and settle benches for 6 µs, so their first cycles run before the trim units have settled | the trim units settle within 1% in 9.5 to 12 µs through their gate capacitance (the trim_ref review's transient, DR24); `make power-up` (doc/power_up.md) gives 9.37, 8.28 and 10.48 µs at typ, ss and ff on the present units |
 | Every mirror of the bias tree and the weight DAC is a self-cascode | no cascode bias line is needed, and an output holds to avdd - 0.26 V |
 | Each sign is loaded by a kit buffer in place of the capture flip-flop | the flip-flop's floating internal nodes stopped runs with 'timestep too small' |
 | The logic's thermometer lines drive the weight DAC from the XSPICE bridges (100 ps edges); the trim codes pass through kit buffers | 254 kit buffers would double the devices of the tap bench |
 | The tap sequence has a 60-cycle quadrature lock and an 80-cycle in-phase ramp (plan: 100 and 85) | CPU time; the weight still saturates at both ends |
-| The offset bench locks on +10 mV over the 20 seeds; -10 mV and ±34 mV run once a corner, and -10 mV over 20 seeds at ss_m40C_1v08 is `make offset-sweep` (doc/offset_sweep.md) | CPU time: one run of both locks took 460 s |
-| The offset bench holds the clock in reset for 10 µs, the other mixed-mode benches for 6 µs | the offset figures are read after the trim reference has settled as the port table asks, at a cost of about 800 time points |
+| The offset bench locks on +10 mV over the 20 seeds; -10 mV and ±34 mV run once a corner, and -10 mV over 20 seeds at the corner with the largest local step (ff_85C_1v32 in runs P and Q) is `make offset-sweep` (doc/offset_sweep.md) | CPU time: one run of both locks took 460 s |
 | The tap and settle benches run at ngspice's default reltol; offset and range at 1e-4 | at 1e-3 a threshold moves by about 2 mV, which the offset figures cannot afford but the codes of the loops can |
 | d_cosim's newtap_cosim splits its 274 outputs into ports of at most 32 bits, and decks split bridges into instances of at most 127 nodes | ngspice's Icarus link passes 32 bits a port, and wider bridges crash (doc/failures/cosim_port_width.md) |
 | The analog power at typical is near 230 µW, against the plan's 128 µW | trim_ref takes two 20 µA branches plus its 6 µA divider, and the bias tree's PMOS diode 10 µA (DR21) |

@@ -178,3 +178,29 @@ fits the near-singular step of the regeneration above. The clock change moves th
 sequence and with it the held code by one in sample 4 and the figures by up to 0.1 mV elsewhere.
 DR15 stays open for the second mechanism; the settle, tap and pq_low benches carry the same clock
 change and were not run with it.
+
+## The regeneration stop (DR15, third pass)
+
+Run Q, the whole run with the repeated PWL clock, stopped one run of 147 so: offset ff_85C_1v32
+sample 10 at 18.5255 us, 0.5 ns after ckb rises. `make dr3-sweep` on the same sources stopped two
+of 40 range runs: ss_m40C_1v08 sample 4 at 16.5776 us (2.6 ns after ckb rises, in a search whose
+input sits at the threshold, so the latch regenerates late) and ff_85C_1v32 sample 12 at
+21.5255 us (0.5 ns). Every attempt that ran away in the probed runs above was a step of tens of
+ps that began 0.49 to 0.86 ns after ckb rises, where the latch starts to regenerate.
+
+The clock of every bench now has flat corners every 50 ps from 0.25 to 1.0 ns after ckb rises. They
+are breakpoints and nothing else: the level stays dvdd, so the waveform is the same, and ngspice
+may not step across them, so no step in that window is longer than 50 ps. No tolerance, model,
+device or capacitor changed. Copies of the three stopped decks, each with only its clock line
+changed, run by hand with the kit's .spiceinit:
+
+| Deck | Clock corners | Result |
+|---|---|---|
+| offset ff_85C_1v32 sample 10 | 0.25 to 1.0 ns, 50 ps | completes: residual 0.665 mV, held code 38, step 1.56 mV (run P, completed there: 0.735, 38, 1.66); 34,980 time points to cycle 103, against 29,459 for sample 1 of run Q (+19%) |
+| the same | 0.2 to 2.0 ns, 50 ps | completes with the same figures; 43,338 time points (+47%) |
+| range ss_m40C_1v08 sample 4 (dr3 rows) | 0.25 to 1.0 ns, 50 ps | completes: -51.875 / +35.895 mV, steps 31/32 1.44 mV and 47/48 1.39 mV |
+| range ff_85C_1v32 sample 12 (dr3 rows) | 0.25 to 1.0 ns, 50 ps | completes: -47.315 / +50.835 mV, steps 1.56 and 1.53 mV |
+
+The narrow window was taken for its cost. The ss stop at 2.6 ns lies outside it, and that run now
+completes because the earlier corners move its step sequence, not because a step at 2.6 ns is bounded;
+so this bounds the steps where the runaway was seen, and is not a proof that no step can run away.
