@@ -110,28 +110,32 @@ COLUMNS, ROWS = 3, 27
 TRIM_NMOS = ["Min5", "Msp5", "Min4", "Msp4", "Min3", "Msp3", "Min2", "Msp2", "Min1", "Msp1", "Min0", "Msp0",
              "|", "Msq0", "Msq1", "Msq2", "Msq3", "Msq4", "Msq5", "Mcd"]
 TRIM_PMOS = ["Mip5", "Mip4", "Mip3", "Mip2", "Mip1", "Mip0"]
-# clock and done logic and the sign latch on the left, away from P and Q; every load of xp and xq
-# outside the latch sits left of the pair, paired (xp, xq), so both lines reach equally far
+# clock and done logic and the sign latch on the left, away from P and Q. The loads of xp and xq
+# outside the latch sit left of the pair; their order and orientation (MIRRORED) were chosen on the
+# extraction so that xp and xq carry the same load and the same coupling to the clocked nets.
 SLICER_NMOS = ["Mci1", "Mg3", "Mg4", "Mg5", "Md8", "Md7", "Md4", "Md3", "Ma4", "Ma3", "Mb3", "Mb4",
-               "Mip", "Miq", "Mo3", "Mo4", "Mlz", "Mln1", "@tp", "Mcp", "Mhp",
+               "Mlz", "Miq", "Mo4", "Mo3", "Mip", "Mln1", "@tp", "Mcp", "Mhp",
                "MdumL", "M1a", "M2a", "M2b", "M1b", "MdumR",
                "Mhq", "Mcq", "@tq", "Mln2", "Mts", "@itrim", "Mt", "Mtd"]
 SLICER_PMOS = ["Mcp1", "Mg1", "Mg2", "Mg6", "Md5", "Md6", "Md1", "Md2", "Ma1", "Ma2", "Mb1", "Mb2",
-               "Mjp", "Mjq", "Mo1", "Mo2", "Mlt", "Mlp1", "Mrp", "Meqa", "Meqb", "Mrq", "Mlp2"]
+               "Mlt", "Mjq", "Mo2", "Mo1", "Mjp", "Mlp1", "Mrp", "Meqa", "Meqb", "Mrq", "Mlp2"]
 # the pair of devices whose middle sits on the array's middle, in each row
 CENTRED = {"slicer_nmos": ("M2a", "M2b"), "slicer_pmos": ("Meqa", "Meqb"), "trim_nmos": ("Msp0", "Msq0")}
-# drawn mirrored, gate contact on the right, so that the P and Q sides are mirror images
-MIRRORED = {"M2b", "M1b", "MdumR", "Mcq", "Mhq", "Mln2", "Meqb", "Mrq", "Mlp2",
+# drawn mirrored, gate contact on the right: the Q side of the pair and latch, and some loads of xp and xq
+MIRRORED = {"Mip", "Miq", "Mjp", "Mo2", "M2a", "M1b", "MdumR", "Mcq", "Mhq", "Mln2", "Meqb", "Mrq", "Mlp2",
             "Msq0", "Msq1", "Msq2", "Msq3", "Msq4", "Msq5"}
-# drawn as two parallel halves (a, b), and halves with source and drain swapped, so that P and Q
-# have the same neighbours: inp, cs, p, inn, q, cs | cs, q, inn, p, cs, inp and gpq, q, p | q, p, gpq
+# drawn as two parallel halves (a, b), and halves with source and drain swapped. The pins run
+# inp, cs, p, q, cs, inn | inn, cs, q, p, cs, inp, so that no input gate lies beside P or Q, and
+# gpq, q, p | q, p, gpq.
 SPLIT = ["M1", "M2", "Meq"]
-SWAPPED = {"M2a", "M2b", "Meqb"}
+SWAPPED = {"Meqb"}
 CENTRE_GAP = 9.4        # "|": clears column 1's array tracks
 SLOT = 1.4              # "@net": room for one Metal2 line
-# band 2's tracks beside the NMOS row, "" empty: P and Q in the middle, each with the latch node of
-# its own side one empty track away, so that P and Q see the same neighbours
-PAIR_TRACKS = ["", "xp", "", "p", "", "q", "", "xq", ""]
+# band 2's tracks beside the NMOS row, "" empty: P and Q in the middle, each with the latch node and
+# then the input of its own side one empty track away, and no other net beside them
+PAIR_TRACKS = ["", "inp", "", "xp", "", "p", "", "q", "", "xq", "", "inn", "", "", ""]
+# inn's gates sit in the middle of the pair and inp's at its ends: inn's track runs as far as inp's
+SAME_SPAN = {"inn": "inp"}
 
 PORTS = ["inp", "inn", "clk", "t5", "t4", "t3", "t2", "t1", "t0", "itail", "itrim", "sgn", "avdd", "avss"]
 RAILS = {"avss", "avdd"}
@@ -498,6 +502,8 @@ class Core:
         ends1["nref"].append(cx - 1.5)
         ends1["itrim"].append(cx - 4.0)
         spans1, spans2 = (self.spans(e) for e in (ends1, ends2))
+        for net, like in SAME_SPAN.items():
+            spans2[net] = (min(spans2[net][0], spans2[like][0]), max(spans2[net][1], spans2[like][1]))
         track1, n1 = self.tracks(spans1, [])
         track2, n2 = self.tracks(spans2, PAIR_TRACKS)
 
@@ -567,16 +573,16 @@ class Core:
     def tracks(self, spans, fixed, margin=0.8):
         """track of every net, 0 beside the NMOS row
 
-        The fixed tracks come first, each named net over its own span and the empty ones over the
-        joined span of the named; every other net then takes the lowest track that is free over its
-        span, nets taken from the left.
+        The fixed tracks come first, each named net over its own span; every fixed track, named or
+        empty, is kept free of other nets over the joined span of the named. Every other net then
+        takes the lowest track that is free over its span, nets taken from the left.
         """
         used, index = {}, {}
         named = [n for n in fixed if n]
         if named:
             joined = (min(spans[n][0] for n in named), max(spans[n][1] for n in named))
         for k, net in enumerate(fixed):
-            used[k] = [spans[net] if net else joined]
+            used[k] = [joined]
             if net:
                 index[net] = k
         for net in sorted((n for n in spans if n not in index), key=lambda n: spans[n]):

@@ -156,26 +156,29 @@ doc/design_review.rst, and each design failure met on the way in doc/failures/.
 ![slicer_trim layout](doc/plots/slicer_trim_layout.png)
 
 `make layout` draws the core slicer_trim with layout/slicer_trim.py (klayout.db and the kit's
-PCells), 234.6 x 143.6 µm. From the bottom up: the trim array; band 1, with the DAC's switches,
+PCells), 234.6 x 147.1 µm. From the bottom up: the trim array; band 1, with the DAC's switches,
 inverters and reference cascode on an NMOS row, a Metal3 channel and a short PMOS row; one NWell and
-ntap1 stripe; band 2, the slicer alone (93 µm wide), with its PMOS row, a Metal3 channel of 17 packed
+ntap1 stripe; band 2, the slicer alone (93 µm wide), with its PMOS row, a Metal3 channel of 24
 tracks and its NMOS row under a ptap1 stripe. The MIM of the cascode gates sits right of band 1's rows.
 Matching:
 
 | Part | How it is drawn |
 |---|---|
-| input pair | each device as two halves, dummy M1 M2 M2 M1 dummy, common-centroid |
-| P, Q, xp and xq | their devices drawn as mirror images about the pair's centre; each net on a track of its own, with empty tracks between and beside them (11.6, 11.8, 13.9 and 16.4 fF extracted, against 27.1, 28.0, 46.4 and 43.7 fF on the earlier layout with one channel across the core) |
+| input pair | each device as two halves, dummy M1 M2 M2 M1 dummy, common-centroid, with no input gate beside P or Q |
+| P, Q, xp and xq | their devices drawn as mirror images about the pair's centre, the loads of xp and xq ordered and turned for equal coupling; each net, and each input, on a track of its own with empty tracks between and beside them (12.8, 12.7, 14.8 and 14.7 fF extracted, against 11.6, 11.8, 13.9 and 16.4 fF on the earlier two-band layout and 27.1, 28.0, 46.4 and 43.7 fF on the first, with one channel across the core) |
 | trim units | every unit its own four-device stack, 3 x 27 slots, common-centroid by bit (every group's centroid on the centre slot), a ring of dummy units; each group's stack nodes joined level by level, so LVS merges them into the schematic's stacks |
 | ties | a ptap1 stripe under every unit row, under band 1's NMOS row and over band 2's, so no N+ area lies more than about 11 µm from a tie |
 
 signoff/newtap_core.toml runs DRC, LVS and extraction on it (all pass on this layout, doc/layout.md; run P below was on the earlier one);
 layout/layout_rules.py measures LU.b and the wide-line spacing on the GDS. The benches still
-simulate the schematic. On this layout's extraction the range bench misses: -57.6 / +35.8 mV at
-typical (26.1 CPU minutes with every unit drawn) and -54.6 / +37.0 mV with a step ratio of 1.098 at
-ss_m40C_1v08 (6.2 CPU minutes once scripts/merge_parallel.py has merged the parallel units and dropped
-the shorted dummies, doc/failures/core_extracted_cpu.md), so the slicer is to be sized for the drawn
-loads before the benches take the extracted netlist. Details in doc/layout.md.
+simulate the schematic. On the earlier two-band layout the extracted core's range sat 11 mV low
+(-57.6 / +35.8 mV at typical), mostly from 0.35 fF between P and gtl (failure note "Trim range of the
+extracted core shifted low"). On this layout, with the parallel units merged and the shorted dummies
+dropped by scripts/merge_parallel.py (doc/failures/core_extracted_cpu.md), the range bench at typical
+gives -47.4 / +52.1 mV, a centre step of 1.445 mV and a step ratio of 0.974 in 5.3 CPU minutes, but
+the range is centred 2.35 mV high and the compression is 1.093 against 1.05. The other corners were
+not run on it, and the benches take the extracted netlist only once those are clean. Details in
+doc/layout.md.
 
 ## Benches
 
