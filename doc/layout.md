@@ -259,20 +259,22 @@ layout now draws. The copy goes once the loads are removed from the two schemati
 | this layout with itrim on a fixed track between empty ones below inn | -49.295 | 51.845 | 1.41 | 1.27 | 0.950 | 1.177 |
 
   The steps seem to follow what couples into the trim side, which the slicer-only experiments of the
-failure   note do not see: with the first variant's slicer capacitance added to the schematic, trim nets
-on   avss, the steps were 1.495 and 1.55 mV with a compression of 0.997. On this layout the keeper line
-tp   still couples to gpq, doneb and xq (0.31, 0.30 and 0.33 fF) where tq couples to cs (0.44 fF), and
-itrim to doneb (1.82 fF), since the Metal2 lines of the slots and the packed tracks do not come out
-symmetric. Placing those tracks is the next step. - The earlier layout's extraction, merged, at
-ss_m40C_1v08 with no mismatch: -54.615 / +37.015 mV,   cover 37.015 mV, centre step 1.495 mV, static
-step 1.3616 mV, step ratio 1.098, compression 0.983, in   6.2 CPU minutes (the schematic: 5.3). This
-layout has not been run at ss_m40C_1v08. - P and Q (12.8 and 12.7 fF), xp and xq (14.8 and 14.7 fF) and
-most other slicer nets stay above the   aims of 8, 5 and 5 fF. Tried on the way and not kept: XMeq drawn
-whole   instead of in two halves (P 9.1 fF, Q 9.4 fF, 3.8% apart); P, Q, xp and xq beside the PMOS row
-instead of the NMOS row (P 10.9 fF, Q 10.7 fF, xp 14.5 fF, xq 17.5 fF); a 0.85 µm gap between row
-devices instead of 1 µm (P 12.2 fF, Q 12.1 fF). - The tp and tq lines between the bands stand 16.2 and
-16.8 µm from the middle, not at mirror places. - The tail mirror XMtd and XMt (40/2 µm, four fingers
-each) are placed side by side, not interleaved. - The trim units' Metal1 gate lines and the array's
-ptap1 stripes make nref and avss large nets (1.47 pF   each in the extraction), which is harmless on
-bias nets but has not been simulated, nor have the   100 to 135 fF that the joining adds on each stack
-node of b3 to b5. - No LEF is written, and the density and antenna rules are not run.
+  failure note do not see: with the first variant's slicer capacitance added to the schematic, trim
+  nets on avss, the steps were 1.495 and 1.55 mV with a compression of 0.997. On this layout the keeper
+  line tp still couples to gpq, doneb and xq (0.31, 0.30 and 0.33 fF) where tq couples to cs (0.44 fF),
+  and itrim to doneb (1.82 fF), since the Metal2 lines of the slots and the packed tracks do not come
+  out symmetric. Placing those tracks is the next step.
+- The earlier layout's extraction, merged, at ss_m40C_1v08 with no mismatch: -54.615 / +37.015 mV,
+  cover 37.015 mV, centre step 1.495 mV, static step 1.3616 mV, step ratio 1.098, compression 0.983,
+  in 6.2 CPU minutes (the schematic: 5.3). This layout has not been run at ss_m40C_1v08.
+- P and Q (12.8 and 12.7 fF), xp and xq (14.8 and 14.7 fF) and most other slicer nets stay above the
+  aims of 8, 5 and 5 fF. Tried on the way and not kept: XMeq drawn whole instead of in two halves
+  (P 9.1 fF, Q 9.4 fF, 3.8% apart); P, Q, xp and xq beside the PMOS row instead of the NMOS row (P 10.9
+  fF, Q 10.7 fF, xp 14.5 fF, xq 17.5 fF); a 0.85 µm gap between row devices instead of 1 µm (P 12.2 fF,
+  Q 12.1 fF).
+- The tp and tq lines between the bands stand 16.2 and 16.8 µm from the middle, not at mirror places.
+- The tail mirror XMtd and XMt (40/2 µm, four fingers each) are placed side by side, not interleaved.
+- The trim units' Metal1 gate lines and the array's ptap1 stripes make nref and avss large nets (1.47
+  pF each in the extraction), which is harmless on bias nets but has not been simulated, nor have the
+  100 to 135 fF that the joining adds on each stack node of b3 to b5.
+- No LEF is written, and the density and antenna rules are not run.
