@@ -145,8 +145,8 @@ still on the pending list (signoff/pending).
        the same waveform; the four stopped runs of run P then complete. For (2), which stopped one
        run of run Q and two of the 40 runs of `make dr3-sweep`, the clock has flat corners every
        50 ps from 0.25 to 1.0 ns after ckb rises, breakpoints only, so no step in the window where
-       the runaways began is longer than 50 ps; the three stopped decks then complete. Not a proof
-       for every step sequence (the ss stop lay at 2.6 ns). The latch tail and ng1 are held through
+       the runaways began is longer than 50 ps; the three stopped decks then complete, and every one of
+       the 147 runs of run R does. Not a proof for every step sequence (the ss stop lay at 2.6 ns). The latch tail and ng1 are held through
        reset (earlier fix). doc/failures/ff_timestep_stop.md.
      - offset, range and tap benches at ff_85C_1v32 and the crossing rows; runs that stop are
        on the pending list

@@ -34,45 +34,46 @@ means that everything that failed is listed in signoff/pending, which CI prints.
 ## Results
 
 Figures are from the schematic with the kit's estimated wire loads: the core is drawn and passes
-DRC, LVS and extraction, but the benches do not simulate its extracted netlist yet. Run **Q** is
-`signoff run signoff/newtap.toml -j 5` on the sources of this commit's sign-off (SIGNOFF OPEN, exit 0,
-60 minutes on 5 cores beside a sweep, 275 CPU minutes with the planted fault). Mismatch rows give the
-worst of the 20 seeds that have a figure. **sweep** is `make offset-sweep` and **dr3** `make dr3-sweep`,
-run on the same sources (doc/offset_sweep.md, doc/dr3_sweep.md); **crossings** is `make crossings`
-(doc/crossings.md).
+DRC, LVS and extraction, but the benches do not simulate its extracted netlist yet. Run **R** is
+`signoff run signoff/newtap.toml -j 7` on the sources of this commit's sign-off (SIGNOFF OPEN, exit 0,
+69 minutes on 7 cores while two other jobs shared the machine, 410.8 CPU minutes with the planted
+fault); every one of its 147 runs completes. Mismatch rows give the worst of the 20 seeds that have a
+figure. **sweep** is `make offset-sweep` and **dr3** `make dr3-sweep`, and **crossings** is `make
+crossings` (doc/offset_sweep.md, doc/dr3_sweep.md, doc/crossings.md); these three ran on the benches
+before the clock's regeneration corners (DR15, doc/failures/ff_timestep_stop.md) and were not rerun.
 
 | Row | Limit | typ_27C_1v20 | ss_m40C_1v08 | ff_85C_1v32 | Run | Status |
 |---|---|---|---|---|---|---|
-| residual_offset (mV, 20 seeds) | ≤ 2.0 | 1.435 | 1.375 | 1.465 (18 of 20) | Q | pending: ff seed 10 stops with 'timestep too small' in the latch's regeneration (DR15, second mechanism), ff seed 9 holds code 63 below the level |
-| residual_offset_1mv, stretch | ≤ 1.0 | | | | Q | stretch, not measured (the same 2 runs) |
-| offset_before_trim (mV, 20 seeds) | reported | -22.4 to 10.6 | -12.0 to 7.0 | -34.6 to 22.0 (18 of 20) | Q | reported; seed 9 at ff was -39.7 mV in the previous whole run (doc/failures/offset_before_trim_spread.md) |
-| largest_local_step (mV, 20 seeds), project | ≤ 1.9 | 1.59 | 1.51 | 1.66 (18 of 20) | Q | pending with residual_offset |
-| residual_offset_negative (mV), project | ≤ 2.0 | 1.055 | 0.085 | 0.055 | Q | met |
-| residual_offset_34mv (mV), project | ≤ 2.0 | 0.665 | 0.095 | 0.315 | Q | met |
-| residual_offset_minus_34mv (mV), project | ≤ 2.0 | 0.735 | 1.115 | 0.545 | Q | met |
-| trim_range_low (mV) | ≤ -40 | -46.71 | -43.60 | -48.19 | Q | met |
-| trim_range_high (mV) | ≥ 40 | 46.66 | 43.99 | 48.11 | Q | met |
-| trim_centre_step (mV), project | 1.30 to 1.60 | 1.48 | 1.38 | 1.55 | Q | met |
-| trim_step_against_reference, project | 0.95 to 1.05 | 1.008 | 1.030 | 1.011 | Q | met |
-| trim_step_compression, project | ≤ 1.05 | 1.007 | 1.029 | 1.013 | Q | met |
-| crossing ff, 1.08 V: low / high / centre step / ratio / compression, project | as above, step 1.33 to 1.60 | | | -47.18 / +47.18 / 1.515 / 1.012 / 0.983 | Q | met |
-| crossing ss, rsh_rppd 234: low / high / centre step / ratio / compression, project | as above | | -43.42 / +44.12 / 1.405 / 1.047 / 1.025 | | Q | met; rsh_sim 230.4 Ω/sq |
-| crossing ff, -40 C, rsh_rppd 286: low / high / centre step / ratio / compression, project | as above | | | -46.70 / +46.67 / 1.475 / 1.015 / 1.003 | Q | met; rsh_sim 281.6 Ω/sq |
+| residual_offset (mV, 20 seeds) | ≤ 2.0 | 1.425 | 1.355 | 1.465 (19 of 20) | R | pending: ff seed 9 holds code 63 below the level, its offset before trim beyond the trim range |
+| residual_offset_1mv, stretch | ≤ 1.0 | | | | R | stretch, not measured (the same run) |
+| offset_before_trim (mV, 20 seeds) | reported | -22.4 to 10.6 | -12.0 to 7.0 | -34.5 to 22.0 (19 of 20) | R | reported; seed 9 at ff was -39.7 mV in run P (doc/failures/offset_before_trim_spread.md) |
+| largest_local_step (mV, 20 seeds), project | ≤ 1.9 | 1.59 | 1.52 | 1.61 (19 of 20) | R | pending with residual_offset |
+| residual_offset_negative (mV), project | ≤ 2.0 | 1.055 | 0.095 | 0.075 | R | met |
+| residual_offset_34mv (mV), project | ≤ 2.0 | 0.665 | 0.095 | 0.365 | R | met |
+| residual_offset_minus_34mv (mV), project | ≤ 2.0 | 0.735 | 1.135 | 0.545 | R | met |
+| trim_range_low (mV) | ≤ -40 | -46.71 | -43.60 | -48.20 | R | met |
+| trim_range_high (mV) | ≥ 40 | 46.66 | 43.99 | 48.05 | R | met |
+| trim_centre_step (mV), project | 1.30 to 1.60 | 1.48 | 1.38 | 1.545 | R | met |
+| trim_step_against_reference, project | 0.95 to 1.05 | 1.008 | 1.030 | 1.008 | R | met |
+| trim_step_compression, project | ≤ 1.05 | 1.000 | 1.036 | 0.990 | R | met |
+| crossing ff, 1.08 V: low / high / centre step / ratio / compression, project | as above, step 1.33 to 1.60 | | | -47.20 / +47.18 / 1.52 / 1.015 / 0.980 | R | met |
+| crossing ss, rsh_rppd 234: low / high / centre step / ratio / compression, project | as above | | -43.42 / +44.11 / 1.405 / 1.047 / 1.018 | | R | met; rsh_sim 230.4 Ω/sq |
+| crossing ff, -40 C, rsh_rppd 286: low / high / centre step / ratio / compression, project | as above | | | -46.70 / +46.69 / 1.465 / 1.008 / 1.017 | R | met; rsh_sim 281.6 Ω/sq |
 | local steps 31/32 and 47/48 over 20 seeds (DR3) | ≤ 1.9 | | 1.56 / 1.53 (19 of 20) | 1.75 / 1.68 (19 of 20) | dr3 | within 1.9 mV; one run a corner stops with 'timestep too small' (DR15) |
 | every other crossing of the corners (slow and cold at 1.32 V, slow and hot, fast and hot at 1.08 V, fast and cold, passives) | as above | | | | crossings | met, every figure in doc/crossings.md |
-| settle_e (cycles) | ≤ 200 | 56 to 59 over the corners | | | Q | met |
-| settle_g (cycles) | ≤ 200 | 68 to 196 over the corners, 196 at ss | | | Q | met, 2% margin at ss |
-| wdac_dnl (LSB, 20 seeds) | ≤ 0.5 | 0.097 worst (ss) | | | Q | met |
-| wdac_monotonic (LSB, 20 seeds) | ≥ 0 | 0.903 worst (ss) | | | Q | met |
-| wdac_inl (LSB, 20 seeds), stretch | ≤ 0.5 | 0.421 worst (ss) | | | Q | stretch, met |
-| wdac_full_scale_at_045 (µA), project | 19 to 21 | 20.09 | | | Q | met |
-| wdac_compliance (%), project | ≤ 2 | 0.12 to 0.50 over the corners | | | Q | met |
-| adapt_rate (codes/cycle); adapt_rate_typical, project | ≥ 0.8 | 0.887 | 0.887 | 0.887 | Q | met at every corner |
-| tap_top_code / tap_bottom_code, project | 127 / 0 | 127 / 0 | 127 / 0 | 127 / 0 | Q | met |
-| full_scale (µA) | 19 to 21 | 19.98 | 18.25 | 22.08 | Q | met at typical, where the row holds; it follows ibias, a V/R current of the rppd type |
-| power (µW) | ≤ 250 | 227.1 | 181.1 | 282.0 | Q | met at typical, where the row holds |
-| planted circuit fault (trim_ref's output mirror typed 4 µm wide) | caught | | | | Q | caught by trim_centre_step |
-| core_trim_range (mV), drawn core | ≥ 40 | 35.835 at typical on the present layout | | | outside CI | pending: the extracted range bench is not in CI (26.1 CPU minutes a run at one corner) |
+| settle_e (cycles) | ≤ 200 | 56 | 59 | 56 | R | met |
+| settle_g (cycles) | ≤ 200 | 71 | 196 | 68 | R | met, 2% margin at ss |
+| wdac_dnl (LSB, 20 seeds) | ≤ 0.5 | 0.097 worst (ss) | | | R | met |
+| wdac_monotonic (LSB, 20 seeds) | ≥ 0 | 0.903 worst (ss) | | | R | met |
+| wdac_inl (LSB, 20 seeds), stretch | ≤ 0.5 | 0.421 worst (ss) | | | R | stretch, met |
+| wdac_full_scale_at_045 (µA), project | 19 to 21 | 20.09 | | | R | met |
+| wdac_compliance (%), project | ≤ 2 | 0.12 to 0.50 over the corners | | | R | met |
+| adapt_rate (codes/cycle); adapt_rate_typical, project | ≥ 0.8 | 0.887 | 0.887 | 0.934 | R | met at every corner |
+| tap_top_code / tap_bottom_code, project | 127 / 0 | 127 / 0 | 127 / 0 | 127 / 0 | R | met |
+| full_scale (µA) | 19 to 21 | 19.98 | 18.25 | 22.13 | R | met at typical, where the row holds; it follows ibias, a V/R current of the rppd type |
+| power (µW) | ≤ 250 | 227.1 | 181.1 | 282.1 | R | met at typical, where the row holds |
+| planted circuit fault (trim_ref's output mirror typed 4 µm wide) | caught | | | | R | caught by trim_centre_step |
+| core_trim_range (mV), drawn core | ≥ 40 | 47.445 at typical on the present layout, parallel devices merged | | | outside CI | pending: the extracted range bench is not in CI; compression 1.093 there (doc/layout.md) |
 | -10 mV lock over 20 seeds (`make offset-sweep`) | residual ≤ 2.0 | | | 1.485, local step 1.69 (20 of 20) | sweep | met, on the benches before the clock's regeneration corners |
 | cutoff_slow_10mv, cutoff_slow_20mv, mse_improvement, model_agreement | model | | | | | pending: model not built |
 | logic_bench, logic_reset, flow_* | logic | | | | | pending: not built |
@@ -217,18 +218,22 @@ sample the recorded codes once a cycle; the DAC linearity from scripts/wdac_line
 ngspice's analysis time, one thread a run, on this 8-core machine; signoff runs up to eight runs
 at once.
 
-| Bench | Runs in CI | CPU minutes, run Q | CPU minutes, run P (before) |
+| Bench | Runs in CI | CPU minutes, run R | CPU minutes, run Q (before) |
 |---|---|---|---|
-| offset | 20 seeds × 3 corners at +10 mV, and -10, +34, -34 mV once a corner | 124.0 for 69 runs | 164.4 for 69 runs |
-| range | 3 corners and 3 crossings, and 3 runs of the planted fault | 42.3 for 9 runs | 34.0 for 6 runs |
-| settle | 3 | 33.9 | 45.8 |
-| tap | 3 | 61.0 | 63.4 |
-| wdac | 20 seeds × 3 corners, one DC sweep a run | 13.8 for 63 runs | 18.2 for 63 runs |
-| all | 147 | 275.0, 60 minutes on 5 cores beside a 3-job sweep | 325.7, 47 minutes on 8 cores |
+| offset | 20 seeds × 3 corners at +10 mV, and -10, +34, -34 mV once a corner | 205.1 for 69 runs | 124.0 for 69 runs |
+| range | 3 corners and 3 crossings, and 3 runs of the planted fault | 59.2 for 9 runs | 42.3 for 9 runs |
+| settle | 3 | 46.9 | 33.9 |
+| tap | 3 | 83.4 | 61.0 |
+| wdac | 20 seeds × 3 corners, one DC sweep a run | 16.3 for 63 runs | 13.8 for 63 runs |
+| all | 147 | 410.8, 69 minutes on 7 cores beside two other jobs | 275.0, 60 minutes on 5 cores beside a 3-job sweep |
 
-Run P is the whole run of the previous sources (commit 2d1efe9); its clean-clone CI, run C3, took 45
-minutes. Run Q adds the planted circuit fault, whose three range runs at the corners take 347 s
-of the run's time.
+Run Q is the whole run of the sources before the clock's regeneration corners (DR15). The corners
+add time points: one offset deck went from 29,459 to 34,980 points (+19%,
+doc/failures/ff_timestep_stop.md). Run R shared the machine with two other jobs, 9 to 11 ngspice
+runs on 8 cores for most of its hour, so its CPU minutes are high by an amount that was not
+measured; CI's own table is the figure that counts. Run C3, the clean-clone CI of the sources
+before run P, took 45 minutes on 8 cores. Each whole run includes the planted circuit fault, whose
+three range runs take about 350 s of the run's time.
 
 signoff/newtap_core.toml adds DRC, LVS, extraction and the planted layout fault, about a minute;
 it simulates nothing yet. The specification's 30-minute aim is missed (pending list); the

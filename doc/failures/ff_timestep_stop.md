@@ -204,3 +204,7 @@ changed, run by hand with the kit's .spiceinit:
 The narrow window was taken for its cost. The ss stop at 2.6 ns lies outside it, and that run now
 completes because the earlier corners move its step sequence, not because a step at 2.6 ns is bounded;
 so this bounds the steps where the runaway was seen, and is not a proof that no step can run away.
+
+Run R, the whole `signoff run signoff/newtap.toml` on the benches with these corners, completes
+every one of its 147 runs, ff_85C_1v32 sample 10 among them (residual 0.665 mV, held code 38, step
+1.56 mV, as the copy above gave). `make dr3-sweep` and `make offset-sweep` were not rerun on them.
