@@ -27,7 +27,8 @@ XMg2 ng1 done avdd avdd sg13_lv_pmos w=2u l=0.13u
 XMg1 gpq clk ng1 avdd sg13_lv_pmos w=2u l=0.13u
 XMg3 gpq clk avss avss sg13_lv_nmos w=1u l=0.13u
 XMg4 gpq done avss avss sg13_lv_nmos w=1u l=0.13u
-XMg5 gtl gpq avss avss sg13_lv_nmos w=0.5u l=0.13u
+* 2 um: turns the 8 um latch tail on as early as 0.5 um turned on 2 um
+XMg5 gtl gpq avss avss sg13_lv_nmos w=2u l=0.13u
 XMg6 gtl gpq avdd avdd sg13_lv_pmos w=1u l=0.13u
 
 * tail mirror, 20 uA
@@ -51,24 +52,30 @@ XM2 q inn cs avss sg13_lv_nmos w=5u l=2u ng=1
 * 20 to 40 mV below avdd. The equaliser removes the difference that the trim code makes.
 XMrp p gpq avdd avdd sg13_lv_pmos w=1u l=0.13u
 XMrq q gpq avdd avdd sg13_lv_pmos w=1u l=0.13u
-XMeq p gpq q avdd sg13_lv_pmos w=1u l=0.13u
+* 2 um (from 1 um): the P-Q difference that the trim code leaves at the end of reset adds to
+* the clocked step; 1, 2, 3 um give 1.050, 1.031, 1.012 times the static step at ss, and at
+* 3 um the steps at +-34 mV stand 5.2% above the lower centre step
+XMeq p gpq q avdd sg13_lv_pmos w=2u l=0.13u
 
 * latch stage
 * P and Q hold xp and xq low until they fall through about 0.6 V. The latch is powered by its
 * own clocked tail, so it decides within a few hundred ps of that point, while the pair and the
 * trim sinks still carry their static currents. A StrongARM latch at a 20 uA tail decides
 * only near P = 0.3 V, where neither does.
-XMlt tl gtl avdd avdd sg13_lv_pmos w=2u l=0.13u
+* 8 um for the wider latch below: 2 um under it delays the decision and raises the step
+XMlt tl gtl avdd avdd sg13_lv_pmos w=8u l=0.13u
 * holds the latch tail at 0 V while the latch is off; left open it floated at 0.2 to 0.4 V
 XMlz tl gtl avss avss sg13_lv_nmos w=0.3u l=0.13u
-XMlp1 xp xq tl avdd sg13_lv_pmos w=1u l=0.13u
-XMlp2 xq xp tl avdd sg13_lv_pmos w=1u l=0.13u
-XMln1 xp xq avss avss sg13_lv_nmos w=0.5u l=0.13u
-XMln2 xq xp avss avss sg13_lv_nmos w=0.5u l=0.13u
-* 0.5 um (from 1 um) lets the latch trip at a higher P and Q, before the trim cascodes leave
-* saturation: near the threshold the latch decides 2 to 3 ns after the edge at ss
-XMhp xp p avss avss sg13_lv_nmos w=0.5u l=0.13u
-XMhq xq q avss avss sg13_lv_nmos w=0.5u l=0.13u
+* 8/0.26: at 0.13 um the kit's length draw passed to the input nearly whole; 1.5 mV sigma
+XMlp1 xp xq tl avdd sg13_lv_pmos w=8u l=0.26u
+XMlp2 xq xp tl avdd sg13_lv_pmos w=8u l=0.26u
+* sized with XMhp and XMhq, so the latch trips at the same P and Q
+XMln1 xp xq avss avss sg13_lv_nmos w=2u l=0.13u
+XMln2 xq xp avss avss sg13_lv_nmos w=2u l=0.13u
+* 2/0.13: 7.7 mV threshold sigma, which reaches the input at 0.35 of its size at ff; 0.5 um
+* passed 15 mV at 0.5. Wider or longer devices load P and Q and raise the step.
+XMhp xp p avss avss sg13_lv_nmos w=2u l=0.13u
+XMhq xq q avss avss sg13_lv_nmos w=2u l=0.13u
 
 * NAND SR latch, holds the sign through reset
 XMip xpb xp avss avss sg13_lv_nmos w=0.5u l=0.13u

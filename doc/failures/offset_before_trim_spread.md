@@ -149,3 +149,127 @@ offset figures above are the threshold at code 32 from the scratch decks, which 
 figures to the last digit on the committed slicer. Next: separate the compression excess at ff
 (the step just after a code change), and try the 8/0.26 PMOS with an 8 µm tail and a 2 µm driver
 (σ 3.1 mV at ff, step ratio 1.050 at ss) with a lower step ratio.
+
+## Attempt 2: the 8/0.26 PMOS latch and a wider equaliser (adopted)
+
+The latch of the second screened row of attempt 1 (XMhp, XMhq, XMln1, XMln2 2/0.13; XMlp1, XMlp2
+8/0.26; XMlt 8 µm; XMg5 2 µm), whose step ratio at ss (1.050) was too high for the ss crossing,
+with XMeq at 2/0.13 in place of 1/0.13. The equaliser, not the latch, sets how far the clocked
+step stands above the static one: at the end of reset P and Q still differ by what the trim code
+pulls through the reset devices, and that difference adds to the step. Reset devices XMrp and XMrq
+at 2 µm change nothing (below), so it is the equaliser alone.
+
+| Device | Run P (W/L, µm) | Attempt 2 (W/L, µm) | Why |
+|---|---|---|---|
+| XMhp, XMhq | 0.5/0.13 | 2/0.13 | threshold σ 7.7 mV against 15.3 mV |
+| XMln1, XMln2 | 0.5/0.13 | 2/0.13 | as XMhp, XMhq, so the latch trips at the same P and Q |
+| XMlp1, XMlp2 | 1/0.13 | 8/0.26 | the length draw shrinks with L; 1.5 mV threshold σ |
+| XMlt, latch tail | 2/0.13 | 8/0.13 | a 2 µm tail under the wider latch delays the decision |
+| XMg5, the tail's gate driver | 0.5/0.13 | 2/0.13 | turns the 8 µm tail on as early as 0.5 µm turned on 2 µm |
+| XMeq, equaliser | 1/0.13 | 2/0.13 | step ratio at ss 1.031 against 1.050 with this latch |
+
+### Screen
+
+Scratch decks cut at the search at code 32, as above, without mismatch. Centre step at ss: the
+threshold with the trim code held at 31 and at 33, half the difference, over the static step
+1.3336 mV (it reproduces run P's 1.380 mV). Sensitivity at ff: +5 mV in series with the gate of
+XMhp or of XMlp1, the threshold's shift over 5 mV. Current: the bench's avdd current over the 14
+cycles of the search at ff, no mismatch (run P's slicer: 169.0 µA, with seed 1's mismatch).
+
+| Latch stage: XMhp; XMlp; XMlt; XMg5; XMeq (µm), others as attempt 2 | centre step at ss (mV) | ratio | XMhp, mV per mV, ff | XMlp1, mV per mV, ff | avdd at ff (µA) |
+|---|---|---|---|---|---|
+| 0.5/0.13; 1/0.13; 2; 0.5; 1, run P | 1.380 | 1.035 | 0.48 | 0.99 | |
+| 2/0.13; 12/0.26; 16; 4; 1, attempt 1 | 1.380 (above) | 1.035 | 0.59 | 1.23 | 183.9 |
+| 2/0.13; 8/0.26; 8; 2; 1 | 1.400 (above) | 1.050 | 0.35 | 0.50 | 179.8 |
+| 2/0.13; 8/0.26; 16; 4; 1 | 1.390 | 1.042 | 0.40 | 0.60 | 182.4 |
+| 2/0.13; 8/0.26; 24; 6; 1 | 1.405 | 1.054 | 0.43 | | 183.8 |
+| as the row above with 16; 4 and XMrp, XMrq, XMeq 0.5/0.13 | 1.410 | 1.057 | 0.43 | | 180.5 |
+| 2/0.13, XMln 1/0.13; 8/0.26; 16; 4; 1 | 1.385 | 1.039 | | | |
+| 4/0.26; 8/0.26; 8; 2; 1 | 1.560 | 1.170 | 0.24 | 0.27 | 193.1 |
+| 2/0.26; 8/0.26; 8; 2; 1 | 1.425 | 1.068 | | | |
+| 2/0.13; 8/0.26; 16; 4; 2 | 1.365 | 1.024 | | | |
+| 2/0.13; 8/0.26; 16; 4; 4 | 1.315 | 0.986 | | | |
+| 2/0.13; 8/0.26; 16; 4; 2, and XMrp, XMrq 2/0.13 | 1.365 | 1.024 | | | |
+| 2/0.13; 8/0.26; 8; 2; 3 (tried, below) | 1.350 | 1.012 | | | 182.1 |
+| 2/0.13; 8/0.26; 8; 2; 2, attempt 2 | 1.375 | 1.031 | | | |
+
+Wider or longer latch inputs load P and Q and raise the step (4/0.26: 1.170); a faster latch
+tail lowers the step only to 16 µm and raises the latch's share of the offset (0.35 to 0.40 mV
+per mV for XMhp, 0.50 to 0.60 for XMlp1); the equaliser lowers the step at about 0.02 a µm and
+leaves the latch alone. So the slower latch of the 8 µm tail, which passes the least offset,
+stays, and the equaliser takes the step down.
+
+### The equaliser at 3 µm (not adopted)
+
+The same latch with XMeq 3/0.13 first, through `signoff sim signoff/newtap.toml range --samples 0`
+with `--corner` and `--at` set to each row's corner and `at`:
+
+| Run | step_ratio | centre / static step (mV) | compression (steps at the ±34 mV codes, mV) | low / high (mV) |
+|---|---|---|---|---|
+| ss_m40C_1v08 | 1.0077 | 1.350 / 1.3397 | 1.0519, missed (1.42, 1.42) | -44.02 / 44.04 |
+| ss_m40C_1v08, rsh_rppd=234 | 1.0210 | 1.370 / 1.3419 | 1.0365 (1.42, 1.41) | -44.08 / 44.10 |
+| ff_85C_1v32 | 1.0143 | 1.555 / 1.5331 | 0.9646 (1.48, 1.50) | -47.68 / 47.74 |
+| ff_85C_1v32, vdd=dvdd=1.08 | 1.0183 | 1.525 | 0.9705 (1.45, 1.48) | -47.00 / 47.08 |
+| ff_85C_1v32, temp=-40, rsh_rppd=286 | 1.0188 | 1.480 | 1.0203 (1.47, 1.51) | -46.50 / 46.53 |
+
+The steps at the ±34 mV codes hardly move with the equaliser (1.42 mV at ss), so the lower
+centre step of 3 µm lifts the compression at ss over its row. Between the two limits at ss
+(compression: centre step at least 1.42/1.05 = 1.352 mV; ratio at the crossing: at most
+1.05 x 1.3419 = 1.409 mV) 2 µm sits near the middle.
+
+The tap bench at typ_27C_1v20 ran on this 3 µm sizing: power 244.7 µW (run Q 227.1 µW, limit
+250), full scale 20.03 µA, adapt rate 0.940 codes/cycle, codes 127 and 0 at the ramps' ends. The
+2 µm equaliser draws slightly less (avdd at ss over the search 137.5 against 138.0 µA); the tap
+bench was not run on it.
+
+### Runs on attempt 2
+
+Range bench, as above:
+
+| Run | step_ratio | centre / static step (mV) | compression (steps at the ±34 mV codes, mV) | low / high (mV) |
+|---|---|---|---|---|
+| ss_m40C_1v08 | 1.0264 (run P 1.0348) | 1.375 / 1.3397 | 1.0327 (1.42, 1.40) | -43.90 / 43.92 |
+| ss_m40C_1v08, rsh_rppd=234 | 1.0321 (run P 1.0499) | 1.385 / 1.3419 | 1.0253 (1.42, 1.40) | -43.95 / 43.97 |
+| typ_27C_1v20 | 1.0184 | 1.495 / 1.4680 | 1.0100 (1.46, 1.51) | -46.42 / 46.45 |
+| ff_85C_1v32 | 1.0143 (run P 1.0297) | 1.555 / 1.5331 | 0.9646 (1.47, 1.50), run P 0.9806 | -47.52 / 47.58 |
+
+Every range row holds at these runs, with the step ratio at least 0.018 inside 1.05 and the
+compression at least 0.017 inside 1.05. The ff crossings (1.08 V; -40 C with rsh_rppd=286) ran on
+the 3 µm equaliser only (table above), where ff itself gave the same figures as attempt 2 to
+the last digit of the step ratio and compression.
+
+Offset before trim, the threshold at code 32 from the scratch deck, seeds 1 to 20. At ff and ss
+the seeds ran on the 3 µm equaliser (at ss 19 seeds: seed 20 was stopped when the sizing
+changed), and the lowest seeds again on attempt 2, which lie 0.2 to 0.4 mV lower; typ ran on
+attempt 2:
+
+| Corner | Run P (mV) | Seeds 1 to 20 (mV) | σ (mV) | Attempt 2, lowest seeds (mV) |
+|---|---|---|---|---|
+| ff_85C_1v32 | -39.7 to +22.0, σ 16.9 (16 seeds) | -9.64 (seed 9) to +3.42 (seed 1), XMeq 3 µm | 2.97 | seed 9 -9.98, seed 2 -5.45 |
+| ss_m40C_1v08 | -12.0 to +7.0, σ 5.5 | -7.67 (seed 9) to +3.54 (seed 17), XMeq 3 µm, 19 seeds | 2.90 | seed 9 -8.04 |
+| typ_27C_1v20 | -22.4 to +10.6, σ 8.5 (18 seeds) | -8.28 (seed 9) to +2.52 (seed 17), attempt 2 | 2.71 | |
+
+Every seed lies within 10 mV of 0, against a trim range of ±44 to ±48 mV: seed 9 at ff, the one
+that held code 63 in run P, needs about +20 mV of trim to reach the +10 mV lock. No run railed or
+stopped.
+
+Settling at ss_m40C_1v08 (settle bench, attempt 2): settle_e 59 cycles, settle_g 196 cycles (196 before
+as well; at most 200), the pushes reach codes 0 and 63. No run of this note stopped with
+'timestep too small'.
+
+Core: the drawn slicer_trim is 234.6 x 149.6 µm (35,095 µm²) against 234.6 x 143.6 µm (33,688
+µm²), 6.0 µm taller, 4.2% more area; `make layout` and `signoff run signoff/newtap_core.toml
+--only drc,lvs` pass on it. The core's size in README and doc/layout.md is still the old one.
+
+### Not run
+
+- the offset bench through signoff (lock, residual_offset over 20 seeds, held step) on attempt 2:
+  only the threshold at code 32 from the scratch deck ran, at ff and ss on the 3 µm equaliser
+  and at typ on attempt 2;
+- the tap bench (power, adapt rate) on attempt 2: it ran on the 3 µm equaliser (244.7 µW);
+- the ff crossings of the range bench on attempt 2 (they ran on the 3 µm equaliser);
+- settle at typ_27C_1v20 and ff_85C_1v32, and the tap bench at ss and ff;
+- the range bench on the extracted core, and the planted circuit fault.
+
+The residual_offset row over 20 seeds at ff, which run P missed at seed 9, is therefore not yet
+shown met, only that seed 9 now lies inside the trim range.
