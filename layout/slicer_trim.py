@@ -106,7 +106,7 @@ COLUMNS, ROWS = 3, 27
 # the two PMOS rows share one NWell and ntap1 stripe. Rows run left to right. The input pair and the
 # PMOS between P and Q are centred on the array's middle, between the tp and tq tracks of columns 0 and 2.
 # "|" is the gap over column 1's array tracks; "@net" is a slot where net's Metal2 line runs from
-# band 1 up to band 2.
+# band 1 up to band 2; "~" is a spacer.
 TRIM_NMOS = ["Min5", "Msp5", "Min4", "Msp4", "Min3", "Msp3", "Min2", "Msp2", "Min1", "Msp1", "Min0", "Msp0",
              "|", "Msq0", "Msq1", "Msq2", "Msq3", "Msq4", "Msq5", "Mcd"]
 TRIM_PMOS = ["Mip5", "Mip4", "Mip3", "Mip2", "Mip1", "Mip0"]
@@ -114,11 +114,11 @@ TRIM_PMOS = ["Mip5", "Mip4", "Mip3", "Mip2", "Mip1", "Mip0"]
 # outside the latch sit left of the pair; their order and orientation (MIRRORED) were chosen on the
 # extraction so that xp and xq carry the same load and the same coupling to the clocked nets.
 SLICER_NMOS = ["Mci1", "Mg3", "Mg4", "Mg5", "Md8", "Md7", "Md4", "Md3", "Ma4", "Ma3", "Mb3", "Mb4",
-               "Mlz", "Miq", "Mo4", "Mo3", "Mip", "Mln1", "@tp", "Mcp", "Mhp",
+               "Mlz", "Miq", "Mo4", "Mo3", "Mip", "Mln1", "@itrim_l", "@tp", "Mcp", "Mhp",
                "MdumL", "M1a", "M2a", "M2b", "M1b", "MdumR",
-               "Mhq", "Mcq", "@tq", "Mln2", "Mts", "@itrim", "Mt", "Mtd"]
+               "Mhq", "Mcq", "@tq", "@itrim_r", "Mln2", "Mts", "Mt", "Mtd"]
 SLICER_PMOS = ["Mcp1", "Mg1", "Mg2", "Mg6", "Md5", "Md6", "Md1", "Md2", "Ma1", "Ma2", "Mb1", "Mb2",
-               "Mlt", "Mjq", "Mo2", "Mo1", "Mjp", "Mlp1", "Mrp", "Meqa", "Meqb", "Mrq", "Mlp2"]
+               "Mlt", "~", "Mjq", "Mo2", "Mo1", "Mjp", "Mlp1", "Mrp", "Meqa", "Meqb", "Mrq", "Mlp2"]
 # the pair of devices whose middle sits on the array's middle, in each row
 CENTRED = {"slicer_nmos": ("M2a", "M2b"), "slicer_pmos": ("Meqa", "Meqb"), "trim_nmos": ("Msp0", "Msq0")}
 # drawn mirrored, gate contact on the right: the Q side of the pair and latch, and some loads of xp and xq
@@ -129,11 +129,23 @@ MIRRORED = {"Mip", "Miq", "Mjp", "Mo2", "M2a", "M1b", "MdumR", "Mcq", "Mhq", "Ml
 # gpq, q, p | q, p, gpq.
 SPLIT = ["M1", "M2", "Meq"]
 SWAPPED = {"Meqb"}
+# itrim reaches the cascode gates on two lines of its own, one beside each cascode, so that band 2
+# holds only the two short pieces itrim_l and itrim_r between those lines and the gates
+SLOT_NET = {"itrim_l": "itrim", "itrim_r": "itrim"}
+GATE_PIECE = {"Mcp": "itrim_l", "Mcq": "itrim_r"}
+GRID = 0.005            # drawing grid
+PMOS_LEAD = 4.0         # band 2's PMOS row starts this much left of its NMOS row
+SPACER = 1.8            # "~": room between XMlt's tl and gtl lines and XMjq's xq gate line
 CENTRE_GAP = 9.4        # "|": clears column 1's array tracks
-SLOT = 1.4              # "@net": room for one Metal2 line
+SLOT = 1.4              # "@net": room for one Metal2 line (@itrim_l and @itrim_r carry itrim)
 # band 2's tracks beside the NMOS row, "" empty: P and Q in the middle, each with the latch node and
-# then the input of its own side one empty track away, and no other net beside them
-PAIR_TRACKS = ["", "inp", "", "xp", "", "p", "", "q", "", "xq", "", "inn", "", "", ""]
+# then the input of its own side one empty track away, and no other net beside them; then tp and tq,
+# and the two pieces of itrim, each pair on one track at mirror places
+PAIR_TRACKS = ["", "inp", "", "xp", "", "p", "", "q", "", "xq", "", "inn", "", "tp tq", "", "itrim_l itrim_r", "", ""]
+# band 1: the lines from the array first, the bit nodes beside each other and apart from the code
+# lines, which follow after an empty track; itrim on the top track, after an empty one
+BAND1_TRACKS = ["nref", "tp tq", "b5", "b4", "b3", "b2", "b1", "b0", ""]
+BAND1_LAST = ["itrim"]
 # inn's gates sit in the middle of the pair and inp's at its ends: inn's track runs as far as inp's
 SAME_SPAN = {"inn": "inp"}
 
@@ -156,6 +168,9 @@ JOIN_X = 1.0            # first joining track, right of a stack node
 JOIN_Y = 0.6            # joining stubs, above the unit's Activ bottom
 CHANNEL_NETS = ["nref", "tp", "tq", "b5", "b4", "b3", "b2", "b1", "b0"]
 CHANNEL_W = 0.8 + (len(CHANNEL_NETS) - 1) * TRACK_PITCH + 0.8
+# tp's units are in column 0 and tq's in column 2: tq takes tp's place in its channel, so that each
+# runs beside nref on one side and an empty place, then b5, on the other
+CHANNEL_PLACE = {"tq": "tp"}
 
 
 def unit_map(columns=COLUMNS, rows=ROWS, groups=GROUPS):
@@ -380,13 +395,15 @@ class Core:
                     d.via("via2", tx, by, None, None)
 
     def channel_x(self, col_left, net):
-        return col_left - CHANNEL_W + 0.8 + CHANNEL_NETS.index(net) * TRACK_PITCH
+        return col_left - CHANNEL_W + 0.8 + CHANNEL_NETS.index(CHANNEL_PLACE.get(net, net)) * TRACK_PITCH
 
     # rows of devices, and the channel of each band
 
-    def row(self, names, x0, keepout):
+    def row(self, names, x0, keepout, extra=None, pushed=None):
         """places the named devices left to right, skipping the keep-out spans; returns the devices
-        with their x and the slots"""
+        with their x and the slots. extra moves a device that a keep-out pushed further right, and
+        pushed collects the names of those devices."""
+        extra = extra or {}
         placed, slots = [], {}
         x = x0
         previous = None
@@ -394,10 +411,13 @@ class Core:
             if name == "|":
                 x += CENTRE_GAP
                 continue
+            if name == "~":
+                x += SPACER
+                continue
             if name.startswith("@"):
-                if previous in MIRRORED:
-                    x += -GATE_X
-                slots[name[1:]] = x + 0.3
+                # beside a mirrored device the slot is the mirror image of one beside a plain one:
+                # 1.1 um from the device's Activ, 2.4 um between the two devices
+                slots[name[1:]] = x + (0.1 if previous in MIRRORED else 0.3)
                 x += SLOT
                 continue
             dev = self.devs[name]
@@ -405,12 +425,17 @@ class Core:
             if previous in MIRRORED and name not in MIRRORED:
                 x += -GATE_X + 0.6
             previous = name
-            while True:
-                lo, hi = x + GATE_X - 0.5, x + dev.width + 0.5 - (GATE_X if name in MIRRORED else 0.0)
-                hit = [k for k in keepout if lo < k[1] and hi > k[0]]
-                if not hit:
-                    break
-                x = max(k[1] for k in hit) - GATE_X + 0.6
+            start = x
+            for more in (0.0, extra.get(name, 0.0)):
+                x += more
+                while True:
+                    lo, hi = x + GATE_X - 0.5, x + dev.width + 0.5 - (GATE_X if name in MIRRORED else 0.0)
+                    hit = [k for k in keepout if lo < k[1] and hi > k[0]]
+                    if not hit:
+                        break
+                    x = max(k[1] for k in hit) - GATE_X + 0.6
+            if x > start and pushed is not None:
+                pushed.append(name)
             placed.append((dev, x))
             x += dev.width + DEVICE_GAP
         return placed, slots
@@ -418,13 +443,23 @@ class Core:
     def centred_row(self, key, names, x0, keepout, middle):
         """a row placed so that the middle of its CENTRED pair lies on middle"""
         a, b = CENTRED[key]
-        for _ in range(3):
-            placed, slots = self.row(names, x0, keepout)
+        extra = {}
+        for _ in range(20):
+            pushed = []
+            placed, slots = self.row(names, x0, keepout, extra, pushed)
             at = {dev.name: x + dev.width / 2 for dev, x in placed}
             shift = middle - (at[a] + at[b]) / 2
             if abs(shift) < 0.005:
                 break
-            x0 += shift
+            # a keep-out left of the pair pins the devices after it: move the last device it pushed
+            order = [n for n in names if n in at]
+            before = [n for n in pushed if order.index(n) <= order.index(a)]
+            shift = round(shift / GRID) * GRID
+            if before and extra.get(before[-1], 0.0) + shift >= 0.0:
+                extra[before[-1]] = round((extra.get(before[-1], 0.0) + shift) / GRID) * GRID
+            else:
+                x0 = round((x0 + shift) / GRID) * GRID
+        assert abs(shift) < 0.005, (key, shift)
         return placed, slots
 
     def transform(self, dev, x, y, flip):
@@ -463,6 +498,8 @@ class Core:
                 self.devs[t["name"]] = Device(d, t["name"], t["kind"], t["w"], t["l"], t["ng"], pins)
             if t["name"] == "M1":
                 w, l = t["w"] / 2, t["l"]
+        for name, piece in GATE_PIECE.items():
+            self.devs[name].gate_net = piece
         # dummies of the input pair: dummy, M1, M2, M2, M1, dummy
         for side in ("L", "R"):
             self.devs["Mdum" + side] = Device(d, "Mdum" + side, "nmos", w, l, 1, dict(d="avss", g="avss", s="avss"))
@@ -483,7 +520,12 @@ class Core:
         slot_keepout = [(x - 0.6, x + 0.6) for x in slots.values()]
         for x in slots.values():
             assert not any(lo < x < hi for lo, hi in array_keepout), x
-        s_pmos, _ = self.centred_row("slicer_pmos", SLICER_PMOS, x0, slot_keepout, middle)
+        # the PMOS row keeps clear of the lines of itrim and tp (tq) up to the cascode's tp (tq) pin,
+        # so that no PMOS pin line runs beside them; its left part starts further left, so that
+        # XMjq stands left of that span
+        cascode = self.pin_x([(s_nmos, True)])
+        clear = [(slots["itrim_l"] - 0.6, max(cascode["tp"]) + 0.6), (min(cascode["tq"]) - 0.6, slots["itrim_r"] + 0.6)]
+        s_pmos, _ = self.centred_row("slicer_pmos", SLICER_PMOS, x0 - PMOS_LEAD, slot_keepout + clear, middle)
         t_nmos, _ = self.centred_row("trim_nmos", TRIM_NMOS, x0, array_keepout + slot_keepout, middle)
         inverters = {dev.name: x for dev, x in t_nmos}
         t_pmos, _ = self.row(TRIM_PMOS, inverters["Min5"], array_keepout + slot_keepout)
@@ -494,7 +536,7 @@ class Core:
         for x, net, _ in self.array_verticals:
             ends1.setdefault(net, []).append(x)
         for net, x in slots.items():
-            ends1[net].append(x)
+            ends1[SLOT_NET.get(net, net)].append(x)
             ends2[net].append(x)
         row_end = max(x + dev.width for dev, x in t_nmos + t_pmos)
         cap_x = row_end + 2.0
@@ -504,7 +546,7 @@ class Core:
         spans1, spans2 = (self.spans(e) for e in (ends1, ends2))
         for net, like in SAME_SPAN.items():
             spans2[net] = (min(spans2[net][0], spans2[like][0]), max(spans2[net][1], spans2[like][1]))
-        track1, n1 = self.tracks(spans1, [])
+        track1, n1 = self.tracks(spans1, BAND1_TRACKS, last=BAND1_LAST)
         track2, n2 = self.tracks(spans2, PAIR_TRACKS)
 
         # heights, from the array up
@@ -549,7 +591,7 @@ class Core:
             d.via("via2", x, self.track_y[0][net], None, None)
         # band 1 to band 2: one Metal2 line a slot
         for net, x in slots.items():
-            y1, y2 = self.track_y[0][net], self.track_y[1][net]
+            y1, y2 = self.track_y[0][SLOT_NET.get(net, net)], self.track_y[1][net]
             d.box("m2", x - 0.1, y1 - 0.145, x + 0.1, y2 + 0.145)
             for y in (y1, y2):
                 d.via("via2", x, y, None, None)
@@ -570,28 +612,31 @@ class Core:
             spans[net] = (lo, max(hi, lo + 1.0))
         return spans
 
-    def tracks(self, spans, fixed, margin=0.8):
+    def tracks(self, spans, fixed, margin=0.8, last=()):
         """track of every net, 0 beside the NMOS row
 
         The fixed tracks come first, each named net over its own span; every fixed track, named or
         empty, is kept free of other nets over the joined span of the named. Every other net then
-        takes the lowest track that is free over its span, nets taken from the left.
+        takes the lowest track that is free over its span, nets taken from the left. The nets in
+        last take a track of their own each beyond all others, after one empty track.
         """
         used, index = {}, {}
-        named = [n for n in fixed if n]
+        named = [n for entry in fixed for n in entry.split()]
         if named:
             joined = (min(spans[n][0] for n in named), max(spans[n][1] for n in named))
-        for k, net in enumerate(fixed):
+        for k, entry in enumerate(fixed):
             used[k] = [joined]
-            if net:
+            for net in entry.split():
                 index[net] = k
-        for net in sorted((n for n in spans if n not in index), key=lambda n: spans[n]):
+        for net in sorted((n for n in spans if n not in index and n not in last), key=lambda n: spans[n]):
             lo, hi = spans[net]
             j = 0
             while any(lo < h + margin and hi > l - margin for l, h in used.get(j, [])):
                 j += 1
             used.setdefault(j, []).append((lo, hi))
             index[net] = j
+        for net in last:
+            index[net] = max(index.values()) + 2
         return index, max(index.values()) + 1
 
     def place_device(self, dev, x, y, flip, rail_y, tracks):
@@ -636,7 +681,7 @@ class Core:
         # itrim: a TopMetal1 tab off the top plate, to a Metal5 island, down to its track
         tab_y = cy + CAP_L - 3.0
         d.box("tm1", cx - 5.0, tab_y - 1.0, cx + 1.0, tab_y + 1.0)
-        d.box("m5", cx - 5.0, min(iy, tab_y) - 0.3, cx - 3.0, tab_y + 0.8)
+        d.box("m5", cx - 5.0, min(iy - 0.3, tab_y - 0.5), cx - 3.0, max(iy + 0.3, tab_y + 0.8))
         d.box("topvia1", cx - 4.21, tab_y - 0.21, cx - 3.79, tab_y + 0.21)
         self.stack(cx - 4.0, iy)
 
