@@ -73,7 +73,7 @@ before the clock's regeneration corners (DR15, doc/failures/ff_timestep_stop.md)
 | full_scale (µA) | 19 to 21 | 19.98 | 18.25 | 22.13 | R | met at typical, where the row holds; it follows ibias, a V/R current of the rppd type |
 | power (µW) | ≤ 250 | 227.1 | 181.1 | 282.1 | R | met at typical, where the row holds |
 | planted circuit fault (trim_ref's output mirror typed 4 µm wide) | caught | | | | R | caught by trim_centre_step |
-| core_trim_range (mV), drawn core | ≥ 40 | 47.445 at typical on the present layout, parallel devices merged | | | outside CI | pending: the extracted range bench is not in CI; compression 1.093 there (doc/layout.md) |
+| core_trim_range (mV), drawn core | ≥ 40 | 49.965 at typical on the present layout, parallel devices merged | | | outside CI | pending: the extracted range bench is not in CI; step ratio 1.065 there (doc/layout.md) |
 | -10 mV lock over 20 seeds (`make offset-sweep`) | residual ≤ 2.0 | | | 1.485, local step 1.69 (20 of 20) | sweep | met, on the benches before the clock's regeneration corners |
 | cutoff_slow_10mv, cutoff_slow_20mv, mse_improvement, model_agreement | model | | | | | pending: model not built |
 | logic_bench, logic_reset, flow_* | logic | | | | | pending: not built |
@@ -163,28 +163,36 @@ doc/design_review.rst, and each design failure met on the way in doc/failures/.
 ![slicer_trim layout](doc/plots/slicer_trim_layout.png)
 
 `make layout` draws the core slicer_trim with layout/slicer_trim.py (klayout.db and the kit's
-PCells), 234.6 x 147.1 µm. From the bottom up: the trim array; band 1, with the DAC's switches,
+PCells), 234.6 x 157.1 µm. From the bottom up: the trim array; band 1, with the DAC's switches,
 inverters and reference cascode on an NMOS row, a Metal3 channel and a short PMOS row; one NWell and
-ntap1 stripe; band 2, the slicer alone (93 µm wide), with its PMOS row, a Metal3 channel of 24
+ntap1 stripe; band 2, the slicer alone (97 µm wide), with its PMOS row, a Metal3 channel of 27
 tracks and its NMOS row under a ptap1 stripe. The MIM of the cascode gates sits right of band 1's rows.
 Matching:
 
 | Part | How it is drawn |
 |---|---|
 | input pair | each device as two halves, dummy M1 M2 M2 M1 dummy, common-centroid, with no input gate beside P or Q |
-| P, Q, xp and xq | their devices drawn as mirror images about the pair's centre, the loads of xp and xq ordered and turned for equal coupling; each net, and each input, on a track of its own with empty tracks between and beside them (12.8, 12.7, 14.8 and 14.7 fF extracted, against 11.6, 11.8, 13.9 and 16.4 fF on the earlier two-band layout and 27.1, 28.0, 46.4 and 43.7 fF on the first, with one channel across the core) |
+| P, Q, xp and xq | their devices drawn as mirror images about the pair's centre, the loads of xp and xq ordered and turned for equal coupling; each net, and each input, on a track of its own with empty tracks between and beside them (17.1, 17.1, 17.9 and 18.1 fF extracted with the wider latch stage, against 27.1, 28.0, 46.4 and 43.7 fF on the first layout, with one channel across the core) |
+| trim side | tp and tq, their slots and the two itrim lines at mirror places about the middle, on fixed tracks kept free of clocked nets (tp and tq 38.5 and 38.2 fF) |
 | trim units | every unit its own four-device stack, 3 x 27 slots, common-centroid by bit (every group's centroid on the centre slot), a ring of dummy units; each group's stack nodes joined level by level, so LVS merges them into the schematic's stacks |
 | ties | a ptap1 stripe under every unit row, under band 1's NMOS row and over band 2's, so no N+ area lies more than about 11 µm from a tie |
 
 signoff/newtap_core.toml runs DRC, LVS and extraction on it (all pass on this layout, doc/layout.md);
 layout/layout_rules.py measures LU.b and the wide-line spacing on the GDS. The benches still
-simulate the schematic. On the earlier two-band layout the extracted core's range sat 11 mV low
-(-57.6 / +35.8 mV at typical), mostly from 0.35 fF between P and gtl (failure note "Trim range of the
-extracted core shifted low"). On this layout, with the parallel units merged and the shorted dummies
-dropped by scripts/merge_parallel.py (doc/failures/core_extracted_cpu.md), the range bench at typical
-gives -47.4 / +52.1 mV, a centre step of 1.445 mV and a step ratio of 0.974 in 5.3 CPU minutes, but
-the range is centred 2.35 mV high and the compression is 1.093 against 1.05. The other corners were
-not run on it, and the benches take the extracted netlist only once those are clean. Details in
+simulate the schematic. The range bench on the extraction, its parallel units merged and its
+shorted dummies dropped by scripts/merge_parallel.py (doc/failures/core_extracted_cpu.md), at
+typ_27C_1v20 with no mismatch:
+
+| Layout | low / high (mV) | centre step (mV) | step ratio | compression |
+|---|---|---|---|---|
+| earlier two-band layout (failure note "Trim range of the extracted core shifted low") | -60.9 / +37.1 | 1.54 | 1.038 | |
+| pair's side of band 2 balanced | -47.4 / +52.1 | 1.445 | 0.974 | 1.093 |
+| trim side symmetric (failure note "Centre step of the extracted core too large once the trim side was clean") | -49.0 / +51.9 | 1.62 | 1.092 | 0.988 |
+| present: the same with the wider latch stage | -50.0 / +51.5 | 1.58 | 1.065 | 1.019 |
+
+On the present layout the range is centred 0.77 mV high and the cover is 50.0 mV, but the step
+ratio misses its 1.05, so the slicer is still to be sized for the drawn loads before the benches
+take the extracted netlist; ss_m40C_1v08 and ff_85C_1v32 were not run on it. Details in
 doc/layout.md.
 
 ## Benches

@@ -5,8 +5,9 @@ schematic. `make layout` runs layout/slicer_trim.py, which places the kit's PCel
 ntap1, cmim) with klayout.db and draws every wire as a straight rectangle at computed coordinates. The
 device sizes sit in one table at the top of the script, one line a device, so a size change in
 slicer.sp or trim_dac.sp is a one-line edit there; the row lists below the table give each device's
-place. The core is 234.6 x 151.1 µm (35,447 µm²); the trim array sets its width, and the slicer takes
-97 µm of it.
+place. The core is 234.6 x 157.1 µm (36,854 µm²) with the slicer's latch stage of attempt 2 (failure
+note "Slicer offset before trim twice as wide over seeds"); the trim array sets its width, and the
+slicer takes 97 µm of it.
 
 ![slicer_trim layout](plots/slicer_trim_layout.png)
 
@@ -297,7 +298,7 @@ tests/test_layout_rules.py`:
 | Extraction | C only, 2.73 pF of wiring in all (slicer_trim.wiring_fF), most of it on nref and avss in the array (1.47 pF each); 100 to 135 fF on each joined node of b3 to b5 |
 | LU.b and wide-line spacing (layout/layout_rules.py) | no violation; 14 tests pass |
 | Planted fault: b1 and b2 unit counts swapped in the map | caught by LVS (b2 levels drawn W = 3 µm against 6 µm) |
-| Area | 35,447 µm² (234.6 x 151.1 µm) |
+| Area | 36,854 µm² (234.6 x 157.1 µm), with the wider latch stage; 35,447 µm² (234.6 x 151.1 µm) before it |
 | core_trim_range | open: no range bench in this configuration; runs outside CI under "Trim side" and below |
 
 LVS reads a copy of the schematic made by `make layout` without the `cparasitic` wire loads of slicer.sp
@@ -313,8 +314,12 @@ layout now draws. The copy goes once the loads are removed from the two schemati
   devices merged and its shorted dummies dropped (scripts/merge_parallel.py,
   doc/failures/core_extracted_cpu.md), run by `signoff sim CONFIG range --corner typ_27C_1v20 --samples
   0` on one core (and the row trim_step_compression, the larger end step over the centre step). Both
-  slicers of the bench are then the extracted core. On the present layout (section "Trim side") the
-  range at typ_27C_1v20 is -49.0 / +51.9 mV and the compression 0.988, but the centre step is 1.62 mV
+  slicers of the bench are then the extracted core. With the wider latch stage of attempt 2 in the
+  schematic and the layout, the merged extraction at typ_27C_1v20 gives -49.965 / +51.495 mV (centred
+  0.77 mV high), a centre step of 1.58 mV, a step ratio of 1.065 and a compression of 1.019, so
+  trim_step_against_reference still misses there; ss_m40C_1v08 and ff_85C_1v32 were not run on it.
+  Before that latch, on the symmetric trim side (section "Trim side"), the range at typ_27C_1v20 was
+  -49.0 / +51.9 mV and the compression 0.988, but the centre step is 1.62 mV
   and the step ratio 1.092, so trim_centre_step and trim_step_against_reference miss (failure note
   "Centre step of the extracted core too large once the trim side was clean"), and the range is centred
   1.48 mV high. The layout that balanced the pair's side met those two rows and missed the compression
@@ -329,7 +334,8 @@ layout now draws. The copy goes once the loads are removed from the two schemati
 | extracted, earlier two-band layout (P 11.6 fF, Q 11.8 fF) | -57.595 | 35.835 | 35.835 | 1.51 | 1.61 | 1.033 | 26.1 |
 | the same, merged | -60.915 | 37.135 | 37.135 | 1.54 | 1.55 | 1.038 | 5.8 |
 | extracted, pair balanced, merged | -47.445 | 52.145 | 47.445 | 1.445 | 1.39 | 0.974 | 5.3 |
-| extracted, present layout, merged | -48.995 | 51.945 | 48.995 | 1.62 | 1.70 | 1.092 | 6.5 |
+| extracted, symmetric trim side, run-P slicer, merged | -48.995 | 51.945 | 48.995 | 1.62 | 1.70 | 1.092 | 6.5 |
+| extracted, present layout with the wider latch stage, merged (compression 1.019) | -49.965 | 51.495 | 49.965 | 1.58 | 1.61 | 1.065 | 7.0 |
 
 - On the way to the layout that balanced the pair's side, three variants of band 2's tracks were
   extracted, merged and run the same way, and not kept. Each gave a range centred 1 to 6 mV off and a
