@@ -153,10 +153,13 @@ still on the pending list (signoff/pending).
    * - DR16
      - The clocked centre step is 7.5% above the static one at ss_m40C_1v08.
      - eats the step window
-     - The latch stage's inputs (XMhp, XMhq) are 0.5 µm, so the latch trips at a higher P and
-       Q, before the trim cascodes leave saturation. Steering the trim current to avdd after the
-       decision (1.007 on the old units) is recorded as the next step
-       (doc/failures/slicer_ss_step.md).
+     - The equaliser XMeq between P and Q is 2 µm: at the end of reset P and Q still differ by
+       what the trim code pulls through the reset devices, and that difference adds to the
+       clocked step (1, 2, 3, 4 µm gave 1.050, 1.031, 1.012, 0.986 at ss with the present latch).
+       The latch stage is 2/0.13 µm inputs and 8/0.26 µm PMOS on an 8 µm tail: offset before
+       trim σ 3.0 mV at ff over 20 seeds, against 16.9 mV with the earlier 0.5 µm inputs, which
+       had taken the ratio from 1.075 to 1.035 (doc/failures/offset_before_trim_spread.md,
+       doc/failures/slicer_ss_step.md).
      - range bench step_ratio at every corner and at the crossing rows; covered
    * - DR17
      - The 20-seed lock ran on +10 mV only, so the lower half of the array was never held over

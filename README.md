@@ -130,6 +130,10 @@ input slow mode settles within about 100 cycles.
 The slicer is a double-tail StrongARM: an NMOS input pair of long devices in moderate
 inversion with a 20 µA tail source that stays biased through the clock phase, and a separate
 clocked latch stage driven by the pair's drains P and Q, with a NAND SR latch behind it. The
+latch stage's inputs are 2/0.13 µm and its PMOS 8/0.26 µm, since at 0.13 µm the kit's length draw
+reached the input nearly whole (offset before trim σ 16.9 mV at ff against 3.0 mV now, failure note
+"Slicer offset before trim twice as wide over seeds"), and a 2 µm equaliser between P and Q keeps
+the clocked step within 3% of the static one. The
 trim DAC sinks binary-weighted unit currents from P or Q, so its sum is constant and the
 decision time does not depend on the code. Its unit is four 1.5/10 devices in series at about
 90 nA, σ(Iu) 0.91% at ss and -40 C with every term of the kit's mismatch model; each bit is one
