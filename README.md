@@ -34,47 +34,49 @@ means that everything that failed is listed in signoff/pending, which CI prints.
 ## Results
 
 Figures are from the schematic with the kit's estimated wire loads: the core is drawn and passes
-DRC, LVS and extraction, but the benches do not simulate its extracted netlist yet. Run **R** is
-`signoff run signoff/newtap.toml -j 7` on the sources of this commit's sign-off (SIGNOFF OPEN, exit 0,
-69 minutes on 7 cores while two other jobs shared the machine, 410.8 CPU minutes with the planted
-fault); every one of its 147 runs completes. Mismatch rows give the worst of the 20 seeds that have a
-figure. **sweep** is `make offset-sweep` and **dr3** `make dr3-sweep`, and **crossings** is `make
-crossings` (doc/offset_sweep.md, doc/dr3_sweep.md, doc/crossings.md); these three ran on the benches
-before the clock's regeneration corners (DR15, doc/failures/ff_timestep_stop.md) and were not rerun.
+DRC, LVS and extraction, but the benches do not simulate its extracted netlist yet. Run **S** is
+`signoff run signoff/newtap.toml -j 8` on the sources of this commit's sign-off, with the wider
+latch stage (62 minutes on 8 cores beside `make crossings`, 397.3 CPU minutes with the planted
+fault); every one of its 147 runs completes, and it failed only because the pending list still
+held the two offset rows that it met, which were then removed. Mismatch rows give the worst of the
+20 seeds. **crossings** is `make crossings` on the same sources (doc/crossings.md). **sweep** is
+`make offset-sweep` and **dr3** `make dr3-sweep` (doc/offset_sweep.md, doc/dr3_sweep.md), which ran
+on the benches before the clock's regeneration corners (DR15, doc/failures/ff_timestep_stop.md)
+and the wider latch stage, and were not rerun.
 
 | Row | Limit | typ_27C_1v20 | ss_m40C_1v08 | ff_85C_1v32 | Run | Status |
 |---|---|---|---|---|---|---|
-| residual_offset (mV, 20 seeds) | ≤ 2.0 | 1.425 | 1.355 | 1.465 (19 of 20) | R | pending: ff seed 9 holds code 63 below the level, its offset before trim beyond the trim range |
-| residual_offset_1mv, stretch | ≤ 1.0 | | | | R | stretch, not measured (the same run) |
-| offset_before_trim (mV, 20 seeds) | reported | -22.4 to 10.6 | -12.0 to 7.0 | -34.5 to 22.0 (19 of 20) | R | reported; seed 9 at ff was -39.7 mV in run P (doc/failures/offset_before_trim_spread.md) |
-| largest_local_step (mV, 20 seeds), project | ≤ 1.9 | 1.59 | 1.52 | 1.61 (19 of 20) | R | pending with residual_offset |
-| residual_offset_negative (mV), project | ≤ 2.0 | 1.055 | 0.095 | 0.075 | R | met |
-| residual_offset_34mv (mV), project | ≤ 2.0 | 0.665 | 0.095 | 0.365 | R | met |
-| residual_offset_minus_34mv (mV), project | ≤ 2.0 | 0.735 | 1.135 | 0.545 | R | met |
-| trim_range_low (mV) | ≤ -40 | -46.71 | -43.60 | -48.20 | R | met |
-| trim_range_high (mV) | ≥ 40 | 46.66 | 43.99 | 48.05 | R | met |
-| trim_centre_step (mV), project | 1.30 to 1.60 | 1.48 | 1.38 | 1.545 | R | met |
-| trim_step_against_reference, project | 0.95 to 1.05 | 1.008 | 1.030 | 1.008 | R | met |
-| trim_step_compression, project | ≤ 1.05 | 1.000 | 1.036 | 0.990 | R | met |
-| crossing ff, 1.08 V: low / high / centre step / ratio / compression, project | as above, step 1.33 to 1.60 | | | -47.20 / +47.18 / 1.52 / 1.015 / 0.980 | R | met |
-| crossing ss, rsh_rppd 234: low / high / centre step / ratio / compression, project | as above | | -43.42 / +44.11 / 1.405 / 1.047 / 1.018 | | R | met; rsh_sim 230.4 Ω/sq |
-| crossing ff, -40 C, rsh_rppd 286: low / high / centre step / ratio / compression, project | as above | | | -46.70 / +46.69 / 1.465 / 1.008 / 1.017 | R | met; rsh_sim 281.6 Ω/sq |
-| local steps 31/32 and 47/48 over 20 seeds (DR3) | ≤ 1.9 | | 1.56 / 1.53 (19 of 20) | 1.75 / 1.68 (19 of 20) | dr3 | within 1.9 mV; one run a corner stops with 'timestep too small' (DR15) |
-| every other crossing of the corners (slow and cold at 1.32 V, slow and hot, fast and hot at 1.08 V, fast and cold, passives) | as above | | | | crossings | met, every figure in doc/crossings.md |
-| settle_e (cycles) | ≤ 200 | 56 | 59 | 56 | R | met |
-| settle_g (cycles) | ≤ 200 | 71 | 196 | 68 | R | met, 2% margin at ss |
-| wdac_dnl (LSB, 20 seeds) | ≤ 0.5 | 0.097 worst (ss) | | | R | met |
-| wdac_monotonic (LSB, 20 seeds) | ≥ 0 | 0.903 worst (ss) | | | R | met |
-| wdac_inl (LSB, 20 seeds), stretch | ≤ 0.5 | 0.421 worst (ss) | | | R | stretch, met |
-| wdac_full_scale_at_045 (µA), project | 19 to 21 | 20.09 | | | R | met |
-| wdac_compliance (%), project | ≤ 2 | 0.12 to 0.50 over the corners | | | R | met |
-| adapt_rate (codes/cycle); adapt_rate_typical, project | ≥ 0.8 | 0.887 | 0.887 | 0.934 | R | met at every corner |
-| tap_top_code / tap_bottom_code, project | 127 / 0 | 127 / 0 | 127 / 0 | 127 / 0 | R | met |
-| full_scale (µA) | 19 to 21 | 19.98 | 18.25 | 22.13 | R | met at typical, where the row holds; it follows ibias, a V/R current of the rppd type |
-| power (µW) | ≤ 250 | 227.1 | 181.1 | 282.1 | R | met at typical, where the row holds |
-| planted circuit fault (trim_ref's output mirror typed 4 µm wide) | caught | | | | R | caught by trim_centre_step |
+| residual_offset (mV, 20 seeds) | ≤ 2.0 | 1.325 | 1.395 | 1.515 | S | met |
+| residual_offset_1mv, stretch | ≤ 1.0 | 1.325 | 1.395 | 1.515 | S | stretch, missed |
+| offset_before_trim (mV, 20 seeds) | reported | -8.3 to 2.5, σ 2.6 | -8.0 to 3.7, σ 2.9 | -10.0 to 3.5, σ 3.0 | S | reported; σ 16.9 mV at ff with the earlier latch stage (doc/failures/offset_before_trim_spread.md) |
+| largest_local_step (mV, 20 seeds), project | ≤ 1.9 | 1.58 | 1.51 | 1.63 | S | met |
+| residual_offset_negative (mV), project | ≤ 2.0 | 0.975 | 0.275 | 1.385 | S | met |
+| residual_offset_34mv (mV), project | ≤ 2.0 | 0.545 | 1.375 | 0.115 | S | met |
+| residual_offset_minus_34mv (mV), project | ≤ 2.0 | 0.535 | 1.375 | 0.115 | S | met |
+| trim_range_low (mV) | ≤ -40 | -46.42 | -43.90 | -47.52 | S | met |
+| trim_range_high (mV) | ≥ 40 | 46.45 | 43.92 | 47.58 | S | met |
+| trim_centre_step (mV), project | 1.30 to 1.60 | 1.495 | 1.375 | 1.555 | S | met |
+| trim_step_against_reference, project | 0.95 to 1.05 | 1.018 | 1.026 | 1.014 | S | met |
+| trim_step_compression, project | ≤ 1.05 | 1.010 | 1.033 | 0.965 | S | met |
+| crossing ff, 1.08 V: low / high / centre step / ratio / compression, project | as above, step 1.33 to 1.60 | | | -46.84 / +46.92 / 1.525 / 1.018 / 0.970 | S | met |
+| crossing ss, rsh_rppd 234: low / high / centre step / ratio / compression, project | as above | | -43.95 / +43.97 / 1.385 / 1.032 / 1.025 | | S | met; rsh_sim 230.4 Ω/sq |
+| crossing ff, -40 C, rsh_rppd 286: low / high / centre step / ratio / compression, project | as above | | | -46.39 / +46.42 / 1.485 / 1.022 / 1.024 | S | met; rsh_sim 281.6 Ω/sq |
+| local steps 31/32 and 47/48 over 20 seeds (DR3) | ≤ 1.9 | | 1.56 / 1.53 (19 of 20) | 1.75 / 1.68 (19 of 20) | dr3 | within 1.9 mV on the earlier latch stage; one run a corner stopped with 'timestep too small' before the clock corners (DR15); not rerun |
+| every other crossing of the corners (slow and cold at 1.32 V, slow and hot, fast and hot at 1.08 V, fast and cold, passives) | as above | | | | crossings | met; step ratio 1.015 to 1.032, compression 0.964 to 1.032, every figure in doc/crossings.md |
+| settle_e (cycles) | ≤ 200 | 56 | 59 | 56 | S | met |
+| settle_g (cycles) | ≤ 200 | 71 | 196 | 71 | S | met, 2% margin at ss |
+| wdac_dnl (LSB, 20 seeds) | ≤ 0.5 | 0.097 worst (ss) | | | S | met |
+| wdac_monotonic (LSB, 20 seeds) | ≥ 0 | 0.903 worst (ss) | | | S | met |
+| wdac_inl (LSB, 20 seeds), stretch | ≤ 0.5 | 0.421 worst (ss) | | | S | stretch, met |
+| wdac_full_scale_at_045 (µA), project | 19 to 21 | 20.09 | | | S | met |
+| wdac_compliance (%), project | ≤ 2 | 0.12 to 0.50 over the corners | | | S | met |
+| adapt_rate (codes/cycle); adapt_rate_typical, project | ≥ 0.8 | 0.940 | 0.887 | 0.934 | S | met at every corner |
+| tap_top_code / tap_bottom_code, project | 127 / 0 | 127 / 0 | 127 / 0 | 127 / 0 | S | met |
+| full_scale (µA) | 19 to 21 | 20.03 | 18.25 | 22.13 | S | met at typical, where the row holds; it follows ibias, a V/R current of the rppd type |
+| power (µW) | ≤ 250 | 242.9 | 188.6 | 308.9 | S | met at typical, where the row holds; 7.1 µW of margin (227.1 µW with the earlier latch stage) |
+| planted circuit fault (trim_ref's output mirror typed 4 µm wide) | caught | | | | S | caught by trim_centre_step |
 | core_trim_range (mV), drawn core | ≥ 40 | 49.965 at typical on the present layout, parallel devices merged | | | outside CI | pending: the extracted range bench is not in CI; step ratio 1.065 there (doc/layout.md) |
-| -10 mV lock over 20 seeds (`make offset-sweep`) | residual ≤ 2.0 | | | 1.485, local step 1.69 (20 of 20) | sweep | met, on the benches before the clock's regeneration corners |
+| -10 mV lock over 20 seeds (`make offset-sweep`) | residual ≤ 2.0 | | | 1.485, local step 1.69 (20 of 20) | sweep | met on the earlier latch stage and clock; not rerun |
 | cutoff_slow_10mv, cutoff_slow_20mv, mse_improvement, model_agreement | model | | | | | pending: model not built |
 | logic_bench, logic_reset, flow_* | logic | | | | | pending: not built |
 
@@ -230,22 +232,22 @@ sample the recorded codes once a cycle; the DAC linearity from scripts/wdac_line
 ngspice's analysis time, one thread a run, on this 8-core machine; signoff runs up to eight runs
 at once.
 
-| Bench | Runs in CI | CPU minutes, run R | CPU minutes, run Q (before) |
+| Bench | Runs in CI | CPU minutes, run S | CPU minutes, run Q (before) |
 |---|---|---|---|
-| offset | 20 seeds × 3 corners at +10 mV, and -10, +34, -34 mV once a corner | 205.1 for 69 runs | 124.0 for 69 runs |
-| range | 3 corners and 3 crossings, and 3 runs of the planted fault | 59.2 for 9 runs | 42.3 for 9 runs |
-| settle | 3 | 46.9 | 33.9 |
-| tap | 3 | 83.4 | 61.0 |
-| wdac | 20 seeds × 3 corners, one DC sweep a run | 16.3 for 63 runs | 13.8 for 63 runs |
-| all | 147 | 410.8, 69 minutes on 7 cores beside two other jobs | 275.0, 60 minutes on 5 cores beside a 3-job sweep |
+| offset | 20 seeds × 3 corners at +10 mV, and -10, +34, -34 mV once a corner | 195.6 for 69 runs | 124.0 for 69 runs |
+| range | 3 corners and 3 crossings, and 3 runs of the planted fault | 55.2 for 9 runs | 42.3 for 9 runs |
+| settle | 3 | 54.1 | 33.9 |
+| tap | 3 | 77.0 | 61.0 |
+| wdac | 20 seeds × 3 corners, one DC sweep a run | 15.4 for 63 runs | 13.8 for 63 runs |
+| all | 147 | 397.3, 62 minutes on 8 cores beside `make crossings` | 275.0, 60 minutes on 5 cores beside a 3-job sweep |
 
-Run Q is the whole run of the sources before the clock's regeneration corners (DR15). The corners
-add time points: one offset deck went from 29,459 to 34,980 points (+19%,
-doc/failures/ff_timestep_stop.md). Run R shared the machine with two other jobs, 9 to 11 ngspice
-runs on 8 cores for most of its hour, so its CPU minutes are high by an amount that was not
-measured; CI's own table is the figure that counts. Run C3, the clean-clone CI of the sources
-before run P, took 45 minutes on 8 cores. Each whole run includes the planted circuit fault, whose
-three range runs take about 350 s of the run's time.
+Run Q is the whole run of the sources before the clock's regeneration corners (DR15) and the wider
+latch stage. The corners add time points: one offset deck went from 29,459 to 34,980 points
+(+19%, doc/failures/ff_timestep_stop.md). Run R, on the corners with the earlier latch stage, took
+410.8 CPU minutes while 9 to 11 ngspice runs shared the 8 cores for most of its hour, and run S
+shared them with one or two runs of `make crossings`, so both are high by an amount that was not
+measured; CI's own table is the figure that counts. Each whole run includes the planted circuit
+fault, whose three range runs take about 370 s of the run's time.
 
 signoff/newtap_core.toml adds DRC, LVS, extraction and the planted layout fault, about a minute;
 it simulates nothing yet. The specification's 30-minute aim is missed (pending list); the
