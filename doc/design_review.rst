@@ -41,7 +41,8 @@ still on the pending list (signoff/pending).
        units sized for σu ≤ 1%.
      - offset bench prints the held code and its local step over 20 seeds at every corner, held
        to 1.9 mV by a project row; `make dr3-sweep` holds the 31/32 and 47/48 steps over 20
-       seeds at ss_m40C_1v08 and ff_85C_1v32 (at most 1.75 mV, doc/dr3_sweep.md); covered
+       seeds at ss_m40C_1v08 and ff_85C_1v32 (at most 1.75 mV on the earlier latch stage,
+       doc/dr3_sweep.md, not rerun); run S: largest local step 1.63 mV over 60 seeds
    * - DR4
      - A gate-switched tail restarts at half current while the trim sinks draw full current, so
        the clocked step differs from the static one.
@@ -110,8 +111,8 @@ still on the pending list (signoff/pending).
        simulated (rsh_sim) and ibias.
      - range bench at the three corners and as crossing rows: ff at 1.08 V; ss with
        rsh_rppd = 234; ff at -40 C with rsh_rppd = 286, with rows on rsh_sim that show the
-       parameter arrived; covered at ff 1.08 V and ss with bcs rppd; the fast and cold crossing
-       stops (DR15). The review of the new trim_ref is rows DR18 to DR24.
+       parameter arrived; covered: run S meets all three crossing rows (step ratio 1.018,
+       1.032, 1.022). The review of the new trim_ref is rows DR18 to DR24.
    * - DR13
      - Trim units written with m share one width draw, and the unit σ is about 1.25%.
      - blocks residual_offset over mismatch
@@ -122,7 +123,8 @@ still on the pending list (signoff/pending).
        (doc/failures/trim_unit_instances.md). Every unit its own instance stays on the pending list.
      - offset bench over 20 seeds at every corner; `make dr3-sweep` (20 seeds at
        ss_m40C_1v08 and ff_85C_1v32, doc/dr3_sweep.md): local steps at 31/32 and 47/48 at most 1.56
-       and 1.53 mV at ss, 1.75 and 1.68 mV at ff, one run a corner stopped (DR15)
+       and 1.53 mV at ss, 1.75 and 1.68 mV at ff, one run a corner stopped (DR15), on the
+       earlier latch stage and clock; not rerun
    * - DR14
      - The bench bumped the held code up, so holding the upper code of a toggle measured the
        step above it and never the step that bounds the residual.

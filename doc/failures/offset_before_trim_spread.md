@@ -257,19 +257,24 @@ Settling at ss_m40C_1v08 (settle bench, attempt 2): settle_e 59 cycles, settle_g
 as well; at most 200), the pushes reach codes 0 and 63. No run of this note stopped with
 'timestep too small'.
 
-Core: the drawn slicer_trim is 234.6 x 149.6 µm (35,095 µm²) against 234.6 x 143.6 µm (33,688
-µm²), 6.0 µm taller, 4.2% more area; `make layout` and `signoff run signoff/newtap_core.toml
---only drc,lvs` pass on it. The core's size in README and doc/layout.md is still the old one.
+Core: the drawn slicer_trim grew by 6.0 µm in height with this latch stage; with the symmetric
+trim side drawn at the same time it is 234.6 x 157.1 µm (36,854 µm², doc/layout.md), and `make
+layout` and `signoff run signoff/newtap_core.toml` pass on it.
 
-### Not run
+### Run S
 
-- the offset bench through signoff (lock, residual_offset over 20 seeds, held step) on attempt 2:
-  only the threshold at code 32 from the scratch deck ran, at ff and ss on the 3 µm equaliser
-  and at typ on attempt 2;
-- the tap bench (power, adapt rate) on attempt 2: it ran on the 3 µm equaliser (244.7 µW);
-- the ff crossings of the range bench on attempt 2 (they ran on the 3 µm equaliser);
-- settle at typ_27C_1v20 and ff_85C_1v32, and the tap bench at ss and ff;
-- the range bench on the extracted core, and the planted circuit fault.
+Run S is the whole `signoff run signoff/newtap.toml -j 8` on attempt 2 (147 runs, every one
+complete, the planted circuit fault caught). Over 20 seeds at each corner, +10 mV lock:
 
-The residual_offset row over 20 seeds at ff, which run P missed at seed 9, is therefore not yet
-shown met, only that seed 9 now lies inside the trim range.
+| Corner | offset before trim (mV) | σ (mV) | residual_offset, worst (mV) | largest_local_step (mV) |
+|---|---|---|---|---|
+| typ_27C_1v20 | -8.28 to +2.53 | 2.64 | 1.325 | 1.58 |
+| ss_m40C_1v08 | -8.04 to +3.67 | 2.89 | 1.395 | 1.51 |
+| ff_85C_1v32 | -9.98 to +3.47 | 2.99 | 1.515 (seed 19) | 1.63 |
+
+ff seed 9 locks at 0.245 mV. The other rows of run S: range -43.90 / +43.92 mV at ss, step ratio
+1.014 to 1.032 and compression 0.965 to 1.033 over the corners and the three crossing rows; settle_g
+196 cycles at ss; power 242.9 µW at typ_27C_1v20 (limit 250; 227.1 µW with the earlier latch
+stage), adapt rate 0.887 to 0.940 codes/cycle. `make crossings` on the same sources meets every
+row. `make offset-sweep` (-10 mV over 20 seeds) and `make dr3-sweep` were not rerun on attempt 2,
+nor was the range bench on the extracted core at ss and ff.
