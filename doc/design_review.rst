@@ -171,8 +171,7 @@ still on the pending list (signoff/pending).
        corner (rows residual_offset_negative, residual_offset_34mv,
        residual_offset_minus_34mv), and `make offset-sweep` runs -10 mV over 20 seeds at
        ff_85C_1v32, the corner with the largest local step, into doc/offset_sweep.md: every seed
-       completes, residual at most 1.485 mV, local step at most 1.69 mV (on the clock before the
-       regeneration corners of DR15).
+       completes, residual at most 1.395 mV, local step at most 1.61 mV, on the present sources.
      - offset bench; covered
    * - DR18
      - Review of the ratiometric trim_ref: over 54 DC crossings the centre step (2·Iu/gm, DC

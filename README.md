@@ -40,9 +40,9 @@ latch stage (62 minutes on 8 cores beside `make crossings`, 397.3 CPU minutes wi
 fault); every one of its 147 runs completes, and it failed only because the pending list still
 held the two offset rows that it met, which were then removed. Mismatch rows give the worst of the
 20 seeds. **crossings** is `make crossings` on the same sources (doc/crossings.md). **sweep** is
-`make offset-sweep` and **dr3** `make dr3-sweep` (doc/offset_sweep.md, doc/dr3_sweep.md), which ran
-on the benches before the clock's regeneration corners (DR15, doc/failures/ff_timestep_stop.md)
-and the wider latch stage, and were not rerun.
+`make offset-sweep` on the same sources (doc/offset_sweep.md, exit status 0). **dr3** is `make
+dr3-sweep` (doc/dr3_sweep.md), which ran on the benches before the clock's regeneration corners
+(DR15, doc/failures/ff_timestep_stop.md) and the wider latch stage.
 
 | Row | Limit | typ_27C_1v20 | ss_m40C_1v08 | ff_85C_1v32 | Run | Status |
 |---|---|---|---|---|---|---|
@@ -76,7 +76,7 @@ and the wider latch stage, and were not rerun.
 | power (µW) | ≤ 250 | 242.9 | 188.6 | 308.9 | S | met at typical, where the row holds; 7.1 µW of margin (227.1 µW with the earlier latch stage) |
 | planted circuit fault (trim_ref's output mirror typed 4 µm wide) | caught | | | | S | caught by trim_centre_step |
 | core_trim_range (mV), drawn core | ≥ 40 | 49.965 at typical on the present layout, parallel devices merged | | | outside CI | pending: the extracted range bench is not in CI; step ratio 1.065 there (doc/layout.md) |
-| -10 mV lock over 20 seeds (`make offset-sweep`) | residual ≤ 2.0 | | | 1.485, local step 1.69 (20 of 20) | sweep | met on the earlier latch stage and clock; not rerun |
+| -10 mV lock over 20 seeds (`make offset-sweep`) | residual ≤ 2.0 | | | 1.395, local step 1.61 (20 of 20) | sweep | met |
 | cutoff_slow_10mv, cutoff_slow_20mv, mse_improvement, model_agreement | model | | | | | pending: model not built |
 | logic_bench, logic_reset, flow_* | logic | | | | | pending: not built |
 
