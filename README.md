@@ -232,22 +232,24 @@ sample the recorded codes once a cycle; the DAC linearity from scripts/wdac_line
 ngspice's analysis time, one thread a run, on this 8-core machine; signoff runs up to eight runs
 at once.
 
-| Bench | Runs in CI | CPU minutes, run S | CPU minutes, run Q (before) |
-|---|---|---|---|
-| offset | 20 seeds × 3 corners at +10 mV, and -10, +34, -34 mV once a corner | 195.6 for 69 runs | 124.0 for 69 runs |
-| range | 3 corners and 3 crossings, and 3 runs of the planted fault | 55.2 for 9 runs | 42.3 for 9 runs |
-| settle | 3 | 54.1 | 33.9 |
-| tap | 3 | 77.0 | 61.0 |
-| wdac | 20 seeds × 3 corners, one DC sweep a run | 15.4 for 63 runs | 13.8 for 63 runs |
-| all | 147 | 397.3, 62 minutes on 8 cores beside `make crossings` | 275.0, 60 minutes on 5 cores beside a 3-job sweep |
+| Bench | Runs in CI | CPU minutes, CI run C4 | CPU minutes, run S | CPU minutes, run Q (before) |
+|---|---|---|---|---|
+| offset | 20 seeds × 3 corners at +10 mV, and -10, +34, -34 mV once a corner | 175.0 for 69 runs | 195.6 for 69 runs | 124.0 for 69 runs |
+| range | 3 corners and 3 crossings, and 3 runs of the planted fault | 50.8 for 9 runs | 55.2 for 9 runs | 42.3 for 9 runs |
+| settle | 3 | 47.3 | 54.1 | 33.9 |
+| tap | 3 | 70.8 | 77.0 | 61.0 |
+| wdac | 20 seeds × 3 corners, one DC sweep a run | 14.5 for 63 runs | 15.4 for 63 runs | 13.8 for 63 runs |
+| all | 147 | 358.4; the whole of .ci/run 55.6 minutes on 8 cores | 397.3, 62 minutes on 8 cores beside `make crossings` | 275.0, 60 minutes on 5 cores beside a 3-job sweep |
 
 Run Q is the whole run of the sources before the clock's regeneration corners (DR15) and the wider
 latch stage. The corners add time points: one offset deck went from 29,459 to 34,980 points
 (+19%, doc/failures/ff_timestep_stop.md). Run R, on the corners with the earlier latch stage, took
 410.8 CPU minutes while 9 to 11 ngspice runs shared the 8 cores for most of its hour, and run S
 shared them with one or two runs of `make crossings`, so both are high by an amount that was not
-measured; CI's own table is the figure that counts. Each whole run includes the planted circuit
-fault, whose three range runs take about 370 s of the run's time.
+measured. Run C4 is `.ci/run` on a clean clone of the sources of run S (commit 08b12d2) with an
+empty HOME: exit 0 in 3,336 s, both configurations SIGNOFF OPEN; a `make offset-sweep` at the
+lowest priority (nice 19) shared the machine for its last 17 minutes. Each whole run includes
+the planted circuit fault, whose three range runs take about 350 s of the run's time.
 
 signoff/newtap_core.toml adds DRC, LVS, extraction and the planted layout fault, about a minute;
 it simulates nothing yet. The specification's 30-minute aim is missed (pending list); the
@@ -284,7 +286,7 @@ The design follows NEWTAP architecture, with these changes.
 | Each sign is loaded by a kit buffer in place of the capture flip-flop | the flip-flop's floating internal nodes stopped runs with 'timestep too small' |
 | The logic's thermometer lines drive the weight DAC from the XSPICE bridges (100 ps edges); the trim codes pass through kit buffers | 254 kit buffers would double the devices of the tap bench |
 | The tap sequence has a 60-cycle quadrature lock and an 80-cycle in-phase ramp (plan: 100 and 85) | CPU time; the weight still saturates at both ends |
-| The offset bench locks on +10 mV over the 20 seeds; -10 mV and ±34 mV run once a corner, and -10 mV over 20 seeds at the corner with the largest local step (ff_85C_1v32 in runs P and Q) is `make offset-sweep` (doc/offset_sweep.md) | CPU time: one run of both locks took 460 s |
+| The offset bench locks on +10 mV over the 20 seeds; -10 mV and ±34 mV run once a corner, and -10 mV over 20 seeds at the corner with the largest local step (ff_85C_1v32 in runs P, Q and S) is `make offset-sweep` (doc/offset_sweep.md) | CPU time: one run of both locks took 460 s |
 | The tap and settle benches run at ngspice's default reltol; offset and range at 1e-4 | at 1e-3 a threshold moves by about 2 mV, which the offset figures cannot afford but the codes of the loops can |
 | d_cosim's newtap_cosim splits its 274 outputs into ports of at most 32 bits, and decks split bridges into instances of at most 127 nodes | ngspice's Icarus link passes 32 bits a port, and wider bridges crash (doc/failures/cosim_port_width.md) |
 | The analog power at typical is near 230 µW, against the plan's 128 µW | trim_ref takes two 20 µA branches plus its 6 µA divider, and the bias tree's PMOS diode 10 µA (DR21) |
