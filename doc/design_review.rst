@@ -41,8 +41,8 @@ still on the pending list (signoff/pending).
        units sized for σu ≤ 1%.
      - offset bench prints the held code and its local step over 20 seeds at every corner, held
        to 1.9 mV by a project row; `make dr3-sweep` holds the 31/32 and 47/48 steps over 20
-       seeds at ss_m40C_1v08 and ff_85C_1v32 (at most 1.75 mV on the earlier latch stage,
-       doc/dr3_sweep.md, not rerun); run S: largest local step 1.63 mV over 60 seeds
+       seeds at ss_m40C_1v08 and ff_85C_1v32 (at most 1.72 mV, every run complete,
+       doc/dr3_sweep.md); run S: largest local step 1.63 mV over 60 seeds
    * - DR4
      - A gate-switched tail restarts at half current while the trim sinks draw full current, so
        the clocked step differs from the static one.
@@ -122,9 +122,8 @@ still on the pending list (signoff/pending).
        within 1% of σ; 81 separate stacks made the slicer benches too slow for CI
        (doc/failures/trim_unit_instances.md). Every unit its own instance stays on the pending list.
      - offset bench over 20 seeds at every corner; `make dr3-sweep` (20 seeds at
-       ss_m40C_1v08 and ff_85C_1v32, doc/dr3_sweep.md): local steps at 31/32 and 47/48 at most 1.56
-       and 1.53 mV at ss, 1.75 and 1.68 mV at ff, one run a corner stopped (DR15), on the
-       earlier latch stage and clock; not rerun
+       ss_m40C_1v08 and ff_85C_1v32, doc/dr3_sweep.md): local steps at 31/32 and 47/48 at most 1.53
+       and 1.52 mV at ss, 1.72 and 1.60 mV at ff, every run complete
    * - DR14
      - The bench bumped the held code up, so holding the upper code of a toggle measured the
        step above it and never the step that bounds the residual.

@@ -40,9 +40,8 @@ latch stage (62 minutes on 8 cores beside `make crossings`, 397.3 CPU minutes wi
 fault); every one of its 147 runs completes, and it failed only because the pending list still
 held the two offset rows that it met, which were then removed. Mismatch rows give the worst of the
 20 seeds. **crossings** is `make crossings` on the same sources (doc/crossings.md). **sweep** is
-`make offset-sweep` on the same sources (doc/offset_sweep.md, exit status 0). **dr3** is `make
-dr3-sweep` (doc/dr3_sweep.md), which ran on the benches before the clock's regeneration corners
-(DR15, doc/failures/ff_timestep_stop.md) and the wider latch stage.
+`make offset-sweep` and **dr3** `make dr3-sweep`, both on the same sources (doc/offset_sweep.md,
+doc/dr3_sweep.md, exit status 0 each).
 
 | Row | Limit | typ_27C_1v20 | ss_m40C_1v08 | ff_85C_1v32 | Run | Status |
 |---|---|---|---|---|---|---|
@@ -61,7 +60,7 @@ dr3-sweep` (doc/dr3_sweep.md), which ran on the benches before the clock's regen
 | crossing ff, 1.08 V: low / high / centre step / ratio / compression, project | as above, step 1.33 to 1.60 | | | -46.84 / +46.92 / 1.525 / 1.018 / 0.970 | S | met |
 | crossing ss, rsh_rppd 234: low / high / centre step / ratio / compression, project | as above | | -43.95 / +43.97 / 1.385 / 1.032 / 1.025 | | S | met; rsh_sim 230.4 Ω/sq |
 | crossing ff, -40 C, rsh_rppd 286: low / high / centre step / ratio / compression, project | as above | | | -46.39 / +46.42 / 1.485 / 1.022 / 1.024 | S | met; rsh_sim 281.6 Ω/sq |
-| local steps 31/32 and 47/48 over 20 seeds (DR3) | ≤ 1.9 | | 1.56 / 1.53 (19 of 20) | 1.75 / 1.68 (19 of 20) | dr3 | within 1.9 mV on the earlier latch stage; one run a corner stopped with 'timestep too small' before the clock corners (DR15); not rerun |
+| local steps 31/32 and 47/48 over 20 seeds (DR3) | ≤ 1.9 | | 1.53 / 1.52 (20 of 20) | 1.72 / 1.60 (20 of 20) | dr3 | met; every run completes |
 | every other crossing of the corners (slow and cold at 1.32 V, slow and hot, fast and hot at 1.08 V, fast and cold, passives) | as above | | | | crossings | met; step ratio 1.015 to 1.032, compression 0.964 to 1.032, every figure in doc/crossings.md |
 | settle_e (cycles) | ≤ 200 | 56 | 59 | 56 | S | met |
 | settle_g (cycles) | ≤ 200 | 71 | 196 | 71 | S | met, 2% margin at ss |

@@ -207,4 +207,5 @@ so this bounds the steps where the runaway was seen, and is not a proof that no 
 
 Run R, the whole `signoff run signoff/newtap.toml` on the benches with these corners, completes
 every one of its 147 runs, ff_85C_1v32 sample 10 among them (residual 0.665 mV, held code 38, step
-1.56 mV, as the copy above gave). `make dr3-sweep` and `make offset-sweep` were not rerun on them.
+1.56 mV, as the copy above gave). On the wider latch stage that followed, run S completes its
+147 runs, and `make dr3-sweep` (40 runs) and `make offset-sweep` (20 runs) complete every run.

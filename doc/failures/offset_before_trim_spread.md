@@ -277,5 +277,6 @@ ff seed 9 locks at 0.245 mV. The other rows of run S: range -43.90 / +43.92 mV a
 196 cycles at ss; power 242.9 µW at typ_27C_1v20 (limit 250; 227.1 µW with the earlier latch
 stage), adapt rate 0.887 to 0.940 codes/cycle. `make crossings` on the same sources meets every
 row. `make offset-sweep` on attempt 2 (-10 mV over 20 seeds at ff_85C_1v32) gives a residual of at
-most 1.395 mV and a local step of at most 1.61 mV (doc/offset_sweep.md). The range bench on the
+most 1.395 mV and a local step of at most 1.61 mV (doc/offset_sweep.md), and `make dr3-sweep`
+local steps at 31/32 and 47/48 of at most 1.72 mV (doc/dr3_sweep.md). The range bench on the
 extracted core at ss and ff was not run on it.
