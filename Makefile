@@ -92,21 +92,21 @@ power-up: deps
 	  echo; echo '```'; cat build/power_up.log; echo '```'; } > doc/power_up.md; \
 	exit $$status
 
-# drawn core, for signoff/newtap_core.toml
-# The estimated wire loads (cparasitic) of slicer.sp and trim_dac.sp are ideal capacitors that
-# LVS refuses, so LVS reads a copy without them until the drawn blocks drop them.
-LVS_SPICE := $(addprefix build/spice/,slicer_trim.sp slicer.sp trim_dac.sp)
-
+# drawn core: its GDS, and the extraction that the benches simulate
+# Magic's extraction draws every trim unit and dummy as devices of their own (667 MOS); the benches
+# take it with the parallel devices merged and the shorted dummies dropped (112 MOS, all of Magic's
+# capacitance), which the sign-off matches against the schematic before it simulates it.
 .PHONY: layout
-layout: build/gds/slicer_trim.gds $(LVS_SPICE)
-
-build/spice/%.sp: spice/%.sp
-	mkdir -p build/spice
-	sed '/ cparasitic /d' $< > $@
+layout: build/gds/slicer_trim.gds build/merged/slicer_trim.spice
 
 build/gds/slicer_trim.gds: layout/slicer_trim.py
 	mkdir -p build/gds
 	$(PYTHON_EXE) layout/slicer_trim.py $@
+
+build/merged/slicer_trim.spice: build/gds/slicer_trim.gds spice/slicer_trim.sp spice/slicer.sp spice/trim_dac.sp scripts/merge_parallel.py
+	signoff extract signoff/newtap_core.toml slicer_trim
+	mkdir -p build/merged
+	python3 scripts/merge_parallel.py build/extracted/slicer_trim.spice $@
 
 # each block's shortest bench once at the crossings that the ranges allow, recorded in doc/
 # The range bench holds the slicer, its trim DAC, trim_ref and the bias tree; wdac the weight DAC.

@@ -91,29 +91,4 @@ XMb2 sgnb sgn avdd avdd sg13_lv_pmos w=0.5u l=0.13u
 XMb3 sgnb xqb nb avss sg13_lv_nmos w=0.5u l=0.13u
 XMb4 nb sgn avss avss sg13_lv_nmos w=0.5u l=0.13u
 
-* estimated wire loads
-XCw1 p avss cparasitic c=2f
-XCw2 q avss cparasitic c=2f
-XCw3 xp avss cparasitic c=1.5f
-XCw4 xq avss cparasitic c=1.5f
-XCw5 cs avss cparasitic c=2f
-XCw24 ct avss cparasitic c=1f
-XCw6 clkb avss cparasitic c=3f
-XCw7 gtl avss cparasitic c=1f
-XCw12 gpq avss cparasitic c=3f
-XCw13 done avss cparasitic c=1f
-XCw14 doneb avss cparasitic c=1f
-XCw15 xpqn avss cparasitic c=1f
-XCw16 xpb avss cparasitic c=1f
-XCw17 xqb avss cparasitic c=1f
-XCw18 na avss cparasitic c=0.5f
-XCw19 nb avss cparasitic c=0.5f
-XCw20 nd1 avss cparasitic c=0.5f
-XCw21 nd2 avss cparasitic c=0.5f
-XCw22 dn1 avss cparasitic c=0.5f
-XCw23 ng1 avss cparasitic c=0.5f
-XCw8 tl avss cparasitic c=1f
-XCw9 itail avss cparasitic c=3f
-XCw10 sgn avss cparasitic c=1f
-XCw11 sgnb avss cparasitic c=1f
 .ends slicer

@@ -99,21 +99,4 @@ XMip1 n1 t1 avdd avdd sg13_lv_pmos w=0.5u l=0.13u
 XMin0 n0 t0 avss avss sg13_lv_nmos w=0.3u l=0.13u
 XMip0 n0 t0 avdd avdd sg13_lv_pmos w=0.5u l=0.13u
 
-* estimated wire loads
-XCw1 tp avss cparasitic c=3f
-XCw2 tq avss cparasitic c=3f
-XCw3 nref avss cparasitic c=5f
-XCw4 itrim avss cparasitic c=2f
-XCw5 b5 avss cparasitic c=2f
-XCw6 b4 avss cparasitic c=1.5f
-XCw7 b3 avss cparasitic c=1f
-XCw8 b2 avss cparasitic c=1f
-XCw9 b1 avss cparasitic c=1f
-XCw10 b0 avss cparasitic c=1f
-XCw11 n5 avss cparasitic c=1f
-XCw12 n4 avss cparasitic c=1f
-XCw13 n3 avss cparasitic c=1f
-XCw14 n2 avss cparasitic c=1f
-XCw15 n1 avss cparasitic c=1f
-XCw16 n0 avss cparasitic c=1f
 .ends trim_dac
