@@ -35,7 +35,7 @@ SIM_DIR := build/signoff/newtap.sim.tap/spec/tap/typ_27C_1v20
 deps:
 	python3 -m pip install -q --disable-pip-version-check numpy pytest matplotlib
 
-sim: deps cosim
+sim: deps cosim layout
 	signoff sim signoff/newtap.toml tap --corner typ_27C_1v20
 	mkdir -p doc/plots
 	python3 scripts/plot_codes.py $(SIM_DIR)/codes.txt doc/plots/tap_codes.png
@@ -62,7 +62,7 @@ signoff: cosim layout
 # (run P: 1.66 mV at ff_85C_1v32, against 1.59 typical and 1.51 at ss_m40C_1v08).
 OFFSET_SWEEP_CORNER ?= ff_85C_1v32
 .PHONY: offset-sweep offset-sweep-record
-offset-sweep: deps cosim
+offset-sweep: deps cosim layout
 	@mkdir -p build; status=0; \
 	signoff sim signoff/newtap.toml offset --corner $(OFFSET_SWEEP_CORNER) --at level=-0.01 -j $(SWEEP_JOBS) --out build/offset_sweep > build/offset_sweep.log 2>&1 || status=$$?; \
 	echo $$status > build/offset_sweep.status; \
@@ -82,7 +82,7 @@ offset-sweep-record:
 
 # trim reference settling after the supply ramp and itr_a's headroom, three corners, recorded in doc/
 .PHONY: power-up
-power-up: deps
+power-up: deps layout
 	@mkdir -p build; status=0; \
 	signoff sim benches/power_up.toml power_up pq_low --corner typ_27C_1v20,ss_m40C_1v08,ff_85C_1v32 -j $(SWEEP_JOBS) --out build/power_up > build/power_up.log 2>&1 || status=$$?; \
 	{ echo "# Trim reference after power-up, and the lowest P and Q"; echo; \
@@ -122,7 +122,7 @@ passives_wcs_ff_args := range --corner ff_85C_1v32 --at rsh_rppd=286 --at cap_ca
 passives_bcs_ss_args := range --corner ss_m40C_1v08 --at rsh_rppd=234 --at cap_carea=1.35e-15
 
 .PHONY: crossings
-crossings: deps cosim
+crossings: deps cosim layout
 	@mkdir -p build/crossings; status=0; \
 	{ echo "# Crossings of the corners"; echo; \
 	  echo "Written by \`make crossings\` on the schematic. Each section is one \`signoff sim\` command on benches/crossings.toml (the range and wdac benches with the centre step, step ratio, compression and compliance rows, and the trim range rows of the specification), its exit status and all that it printed, failures included. The range bench holds the slicer, its trim DAC, trim_ref and the bias tree, and the wdac bench the weight DAC. The passives crossings run the range bench alone, since the weight DAC has no rppd or MIM; the range bench prints the sheet resistance and MIM capacitance per area that it simulated."; \
@@ -138,7 +138,7 @@ crossings: deps cosim
 
 # local trim steps at 31/32 and 47/48 over 20 seeds at the slow and fast corners, recorded in doc/
 .PHONY: dr3-sweep dr3-sweep-record
-dr3-sweep: deps cosim
+dr3-sweep: deps cosim layout
 	@mkdir -p build; status=0; \
 	$(DR3_COMMAND) -j $(SWEEP_JOBS) --out build/dr3_sweep > build/dr3_sweep.log 2>&1 || status=$$?; \
 	echo $$status > build/dr3_sweep.status; \
