@@ -27,7 +27,7 @@ Vgn gn 0 {vdd/2}
 XMwref iref_w iref_w 0 0 sg13_lv_nmos w=2u l=4u
 
 * one unit on the reference gate of the error slicer's trim DAC
-XMprobe pd xdut.xtrim.nref 0 0 sg13_lv_nmos w=0.5u l=40u
+XMprobe pd xdut.xtrim_nref 0 0 sg13_lv_nmos w=0.5u l=40u
 Vprobe pd 0 0.5
 
 .option method=gear reltol=1e-4 rshunt=1e12 cshunt=1e-17

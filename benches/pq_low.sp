@@ -37,15 +37,15 @@ Rin ips inn 1k
 XMwref iref_w iref_w 0 0 sg13_lv_nmos w=2u l=4u
 
 * cascode drain-source voltages
-Bhp hp 0 V = v(xhi.p) - v(xhi.xtrim.tp)
-Bhq hq 0 V = v(xhi.q) - v(xhi.xtrim.tq)
-Blp lp 0 V = v(xlo.p) - v(xlo.xtrim.tp)
-Blq lq 0 V = v(xlo.q) - v(xlo.xtrim.tq)
+Bhp hp 0 V = v(xhi.p) - v(xhi.xtrim_tp)
+Bhq hq 0 V = v(xhi.q) - v(xhi.xtrim_tq)
+Blp lp 0 V = v(xlo.p) - v(xlo.xtrim_tp)
+Blq lq 0 V = v(xlo.q) - v(xlo.xtrim_tq)
 
 .option method=gear reltol=1e-4 rshunt=1e12 cshunt=1e-17
 .control
 set num_threads=1
-save xhi.p xhi.q xlo.p xlo.q hp hq lp lq xhi.xtrim.tq xlo.xtrim.tp xhi.xslicer.done xlo.xslicer.done
+save xhi.p xhi.q xlo.p xlo.q hp hq lp lq xhi.xtrim_tq xlo.xtrim_tp xhi.xslicer_done xlo.xslicer_done
 tran 1n 8u 0 5n
 meas tran hi_p_min_v min v(xhi.p) from=7.5u to=8u
 meas tran hi_q_min_v min v(xhi.q) from=7.5u to=8u
@@ -55,17 +55,17 @@ meas tran hi_cq_vds_min_v min v(hq) from=7.5u to=8u
 meas tran hi_cp_vds_min_v min v(hp) from=7.5u to=8u
 meas tran lo_cp_vds_min_v min v(lp) from=7.5u to=8u
 meas tran lo_cq_vds_min_v min v(lq) from=7.5u to=8u
-meas tran hi_tq_v find v(xhi.xtrim.tq) at=7.5u
-meas tran lo_tp_v find v(xlo.xtrim.tp) at=7.5u
+meas tran hi_tq_v find v(xhi.xtrim_tq) at=7.5u
+meas tran lo_tp_v find v(xlo.xtrim_tp) at=7.5u
 * timing in one evaluation, from the falling clock edge at 7.475 us
 meas tran t_hi_q_min min_at v(xhi.q) from=7.475u to=7.5u
-meas tran t_hi_done when v(xhi.xslicer.done)=0.5 rise=1 from=7.475u
+meas tran t_hi_done when v(xhi.xslicer_done)=0.5 rise=1 from=7.475u
 meas tran t_lo_p_min min_at v(xlo.p) from=7.475u to=7.5u
-meas tran t_lo_done when v(xlo.xslicer.done)=0.5 rise=1 from=7.475u
-meas tran hi_q_at_done_v find v(xhi.q) when v(xhi.xslicer.done)=0.5 rise=1 from=7.475u
-meas tran hi_cq_vds_at_done_v find v(hq) when v(xhi.xslicer.done)=0.5 rise=1 from=7.475u
-meas tran lo_p_at_done_v find v(xlo.p) when v(xlo.xslicer.done)=0.5 rise=1 from=7.475u
-meas tran lo_cp_vds_at_done_v find v(lp) when v(xlo.xslicer.done)=0.5 rise=1 from=7.475u
+meas tran t_lo_done when v(xlo.xslicer_done)=0.5 rise=1 from=7.475u
+meas tran hi_q_at_done_v find v(xhi.q) when v(xhi.xslicer_done)=0.5 rise=1 from=7.475u
+meas tran hi_cq_vds_at_done_v find v(hq) when v(xhi.xslicer_done)=0.5 rise=1 from=7.475u
+meas tran lo_p_at_done_v find v(xlo.p) when v(xlo.xslicer_done)=0.5 rise=1 from=7.475u
+meas tran lo_cp_vds_at_done_v find v(lp) when v(xlo.xslicer_done)=0.5 rise=1 from=7.475u
 let hi_q_min_ns = (t_hi_q_min - 7.475u)*1e9
 let hi_done_ns = (t_hi_done - 7.475u)*1e9
 let lo_p_min_ns = (t_lo_p_min - 7.475u)*1e9
