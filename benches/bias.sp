@@ -28,8 +28,8 @@ let iw = i(Vw)*1e6
 let error = vector(5)
 let error[0] = ie/20 - 1
 let error[1] = ig/20 - 1
-let error[2] = ia/20 - 1
-let error[3] = ib/20 - 1
+let error[2] = ia/10 - 1
+let error[3] = ib/10 - 1
 let error[4] = iw/2.5 - 1
 let dmax = 100*vecmax(abs(error))
 let isupply = -i(Vdd)*1e6

@@ -201,8 +201,11 @@ still on the pending list (signoff/pending).
      - Power: trim_ref and its two 20 µA bias branches draw 68.7 µA at typical, a third of the
        250 µW row.
      - threatens the power row
-     - Open. Proposed: the replica's diode and sink at 5 µA mirrored 1:4, Rdv fed with 10 µA
-       and doubled, the divider four times higher in resistance.
+     - itr_a and itr_b at 10 µA, Rdv twice the resistance, the tail diode and the sink at
+       10 µA with the replica's tail 1:2 from the diode, the divider twice the resistance:
+       trim_ref and its branches draw 45.6 µA at typical, 23.1 µA less, with ΔV, itr_a and gb
+       unchanged. The replica stays at 20 µA, so its matching does too (failure note
+       "Analog supply power above its limit on the drawn core").
      - tap bench power at typical
    * - DR22
      - At codes 0 and 63 one cascode carries 64 units against the cascode diode's 16: at ff,

@@ -33,12 +33,13 @@ XMP2 px2 pg avdd avdd sg13_lv_pmos w=16u l=2u ng=8
 XMP2c itail_g pg px2 avdd sg13_lv_pmos w=64u l=0.5u ng=8
 XCp3 px2 avss cparasitic c=2f
 
-* trim_ref branches, 8 units each
-XMP3 px3 pg avdd avdd sg13_lv_pmos w=16u l=2u ng=8
-XMP3c itr_a pg px3 avdd sg13_lv_pmos w=64u l=0.5u ng=8
+* trim_ref branches, 4 units each
+* 10 uA is enough for a tail reference and for dV, and halves their share of the power.
+XMP3 px3 pg avdd avdd sg13_lv_pmos w=8u l=2u ng=4
+XMP3c itr_a pg px3 avdd sg13_lv_pmos w=32u l=0.5u ng=4
 XCp4 px3 avss cparasitic c=2f
-XMP4 px4 pg avdd avdd sg13_lv_pmos w=16u l=2u ng=8
-XMP4c itr_b pg px4 avdd sg13_lv_pmos w=64u l=0.5u ng=8
+XMP4 px4 pg avdd avdd sg13_lv_pmos w=8u l=2u ng=4
+XMP4c itr_b pg px4 avdd sg13_lv_pmos w=32u l=0.5u ng=4
 XCp5 px4 avss cparasitic c=2f
 
 * weight DAC reference, 1 unit

@@ -4,10 +4,11 @@
 * The replica pair sees a fixed dV across its gates, and its current difference gm*dV is
 * mirrored down to each slicer's trim DAC, so the trim step 2*Iu/gm follows dV and not gm.
 
-* tail mirror, the same devices and bias as the slicer's tail
-* The cascode diode on top only lifts the itr_a pin and biases the sink cascode below.
-XMdc itr_a itr_a nt avss sg13_lv_nmos w=40u l=0.5u ng=4
-XMdt nt nt avss avss sg13_lv_nmos w=40u l=2u ng=4
+* tail mirror, the slicer's tail devices and density, 1:2 from a 10 uA diode
+* The cascode diode on top only lifts the itr_a pin and biases the sink cascode below. Both diodes
+* are half the tail's width at half its current, so itr_a sits where it did at 20 uA.
+XMdc itr_a itr_a nt avss sg13_lv_nmos w=20u l=0.5u ng=2
+XMdt nt nt avss avss sg13_lv_nmos w=20u l=2u ng=2
 XMt ct nt avss avss sg13_lv_nmos w=40u l=2u ng=4
 * the slicer's tail switch, on
 XMts cs avdd ct avss sg13_lv_nmos w=4u l=0.13u
@@ -18,19 +19,23 @@ XM1 y itr_b cs avss sg13_lv_nmos w=5u l=2u ng=1
 XM2 z gb cs avss sg13_lv_nmos w=5u l=2u ng=1
 
 * gate voltages
-* dV = I(itr_b) * Rdv: itr_b carries the bias tree's 20 uA copy of ibias through rdv alone into gb,
-* where a cascoded copy of the tail current takes it out again. ibias is a V/R current of the rppd
-* type, so dV is a bench voltage times Rdv over the bias generator's rppd: the sheet resistance and
-* its temperature coefficient cancel, and no share of avdd enters dV.
-* 63 mV: 20 uA into 12.0 squares (3.16 kohm with its two heads at typical), for a clocked centre
-* step of about 1.5 mV, the middle of the window that the range and the residual offset allow.
-XRdv itr_b gb avss rppd w=2u l=24.1u b=0
-* common mode: the divider holds gb at avdd/2 and takes only the difference of the two 20 uA
-* copies (a few percent), so it moves the pair's common mode and never dV.
-XRt avdd gb avss rppd w=0.5u l=192u b=0
-XRb gb avss avss rppd w=0.5u l=192u b=0
-XMsk ks nt avss avss sg13_lv_nmos w=40u l=2u ng=4
-XMsc gb itr_a ks avss sg13_lv_nmos w=40u l=0.5u ng=4
+* dV = I(itr_b) * Rdv: itr_b carries the bias tree's 10 uA copy of ibias through Rdv alone into gb,
+* where a cascoded copy of the tail diode's current takes it out again. ibias is a V/R current of
+* the rppd type, so dV is a bench voltage times Rdv over the bias generator's rppd: the sheet
+* resistance and its temperature coefficient cancel, and no share of avdd enters dV.
+* 63 mV: 10 uA into two 12.0-square halves (6.32 kohm with their heads at typical), for a clocked
+* centre step of about 1.5 mV, the middle of the window that the range and the residual offset
+* allow. Two equal halves keep the heads in the same ratio as at 20 uA into one.
+XRdva itr_b dvm avss rppd w=2u l=24.1u b=0
+XRdvb dvm gb avss rppd w=2u l=24.1u b=0
+* common mode: the divider holds gb at avdd/2 and takes only the difference of the two 10 uA
+* copies (a few percent), so it moves the pair's common mode and never dV. Twice the resistance
+* at half the difference leaves the common-mode error where it was at 20 uA.
+XRt avdd gb avss rppd w=0.5u l=384u b=0
+XRb gb avss avss rppd w=0.5u l=384u b=0
+* sink, 1:1 with the tail diode at 10 uA
+XMsk ks nt avss avss sg13_lv_nmos w=20u l=2u ng=2
+XMsc gb itr_a ks avss sg13_lv_nmos w=20u l=0.5u ng=2
 
 * current difference
 * z carries I2 into a diode and its copy cancels I2 at y, so the diode at y carries I1 - I2.
@@ -48,6 +53,7 @@ XCw1 y avss cparasitic c=3f
 XCw2 z avss cparasitic c=3f
 XCw3 itr_b avss cparasitic c=3f
 XCw4 gb avss cparasitic c=3f
+XCw9 dvm avss cparasitic c=2f
 XCw5 cs avss cparasitic c=2f
 XCw6 nt avss cparasitic c=3f
 XCw7 ks avss cparasitic c=1f

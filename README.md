@@ -140,7 +140,7 @@ decision time does not depend on the code. Its unit is four 1.5/10 devices in se
 90 nA, σ(Iu) 0.91% at ss and -40 C with every term of the kit's mismatch model; each bit is one
 stack 2^k units wide, which draws as 2^k separate units would within 1% of σ
 (doc/failures/trim_unit_instances.md). trim_ref sets the unit current from a replica pair
-at the slicer's current density with ΔV = I·R across its gates, a 20 µA copy of ibias through
+at the slicer's current density with ΔV = I·R across its gates, a 10 µA copy of ibias through
 an rppd resistor, so the step in volts follows ΔV rather than the pair's gm. Since ibias is a
 V/R current of the rppd type, ΔV is the bias generator's reference voltage times a ratio of two
 rppd resistors: the sheet resistance, its temperature coefficient and avdd all drop out, and
@@ -150,7 +150,9 @@ the step holds within the window that the range and the residual offset allow (a
 the weight DAC's full scale follow ibias too, by the same ±10%; full scale is specified at
 typical, with 10 µA. Every bench makes ibias the same way, from 0.2592 V across a kit rppd of
 100 squares (benches/ibias.sp), and the range bench prints the sheet resistance it simulated. The bias tree mirrors ibias into
-self-cascoded PMOS sources, one current for each block, and no bias voltage leaves it. The
+self-cascoded PMOS sources, one current for each block (20 µA for each slicer's tail, 10 µA
+for each of trim_ref's two branches, 2.5 µA for the weight DAC's reference), and no bias voltage
+leaves it. The
 weight DAC has 127 unary cascoded sinks of 157.5 nA, each its own instance, steered to iwp or
 iwn by the thermometer code; the netlist is typed out by scripts/weight_dac.py around a
 hand-written unit cell.
