@@ -290,7 +290,7 @@ The design follows NEWTAP architecture, with these changes.
 | The offset bench locks on +10 mV over the 20 seeds; -10 mV and ±34 mV run once a corner, and -10 mV over 20 seeds at the corner with the largest local step (ff_85C_1v32 in runs P, Q and S) is `make offset-sweep` (doc/offset_sweep.md) | CPU time: one run of both locks took 460 s |
 | The tap and settle benches run at ngspice's default reltol; offset and range at 1e-4 | at 1e-3 a threshold moves by about 2 mV, which the offset figures cannot afford but the codes of the loops can |
 | d_cosim's newtap_cosim splits its 274 outputs into ports of at most 32 bits, and decks split bridges into instances of at most 127 nodes | ngspice's Icarus link passes 32 bits a port, and wider bridges crash (doc/failures/cosim_port_width.md) |
-| The analog power at typical is near 230 µW, against the plan's 128 µW | trim_ref takes two 20 µA branches plus its 6 µA divider, and the bias tree's PMOS diode 10 µA (DR21) |
+| The analog power at typical is 233 µW on the extracted core, against the plan's 128 µW | trim_ref's replica runs at the slicer's 20 µA and its two branches and divider take 23 µA more, the bias tree's PMOS diode 10 µA, and the drawn slicers about 66 µA of clocked current (DR21, doc/failures/power_drawn_core.md) |
 
 ## Repository
 
