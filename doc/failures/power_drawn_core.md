@@ -102,8 +102,14 @@ and trim_ref put back in their netlist; that copy of the typical deck with the n
 | avdd_uw (power row, at most 250) | typ_27C_1v20, tap bench | 261.1 (design review) | 233.35 | tap_after_typ (`signoff sim signoff/newtap.toml tap --corner typ_27C_1v20 --samples 0`) |
 | rate / top_code / bottom_code | typ_27C_1v20, tap bench | 0.873 / 127 / 0 (design review) | 0.8734 / 127 / 0 | tap_after_typ |
 | full_scale_ua | typ_27C_1v20, tap bench | 19.50 (design review) | 19.499 | tap_after_typ |
+| avdd_uw / rate / top_code / bottom_code / full_scale_ua | ss_m40C_1v08, tap bench | not run | 176.88 / 0.92 / 127 / 0 / 18.188 | tap_after_ss |
+| avdd_uw / rate / top_code / bottom_code / full_scale_ua | ff_85C_1v32, tap bench | not run | 302.86 / 0.8734 / 127 / 0 / 21.555 | tap_after_ff |
 
-Not run: the offset bench (residual offset and local steps over 20 seeds), the settle bench, the
+The power and full-scale rows hold at typical only. At ss_m40C_1v08 and ff_85C_1v32 the full scale
+follows ibias with the rppd corner (18.25 and 22.13 µA in the last whole run on the schematic), and
+the power at ff_85C_1v32 was 308.9 µW on the schematic.
+
+Not run: the tap bench at ss_m40C_1v08 and ff_85C_1v32 before the change, the offset bench (residual offset and local steps over 20 seeds), the settle bench, the
 wdac bench, pq_low, and the range bench at the crossings ff at 1.08 V and ff at -40 C with rsh_rppd
 286 (DC figures only, above). The trim reference's outputs, ΔV, itr_a and gb are unchanged to the
 fourth digit at every condition above, so none of them is expected to move.
