@@ -140,7 +140,7 @@ decision time does not depend on the code. Its unit is four 1.5/10 devices in se
 90 nA, σ(Iu) 0.91% at ss and -40 C with every term of the kit's mismatch model; each bit is one
 stack 2^k units wide, which draws as 2^k separate units would within 1% of σ
 (doc/failures/trim_unit_instances.md). trim_ref sets the unit current from a replica pair
-at the slicer's current density with ΔV = I·R across its gates, a 20 µA copy of ibias through
+at the slicer's current density with ΔV = I·R across its gates, a 10 µA copy of ibias through
 an rppd resistor, so the step in volts follows ΔV rather than the pair's gm. Since ibias is a
 V/R current of the rppd type, ΔV is the bias generator's reference voltage times a ratio of two
 rppd resistors: the sheet resistance, its temperature coefficient and avdd all drop out, and
@@ -150,7 +150,9 @@ the step holds within the window that the range and the residual offset allow (a
 the weight DAC's full scale follow ibias too, by the same ±10%; full scale is specified at
 typical, with 10 µA. Every bench makes ibias the same way, from 0.2592 V across a kit rppd of
 100 squares (benches/ibias.sp), and the range bench prints the sheet resistance it simulated. The bias tree mirrors ibias into
-self-cascoded PMOS sources, one current for each block, and no bias voltage leaves it. The
+self-cascoded PMOS sources, one current for each block (20 µA for each slicer's tail, 10 µA
+for each of trim_ref's two branches, 2.5 µA for the weight DAC's reference), and no bias voltage
+leaves it. The
 weight DAC has 127 unary cascoded sinks of 157.5 nA, each its own instance, steered to iwp or
 iwn by the thermometer code; the netlist is typed out by scripts/weight_dac.py around a
 hand-written unit cell.
@@ -288,7 +290,7 @@ The design follows NEWTAP architecture, with these changes.
 | The offset bench locks on +10 mV over the 20 seeds; -10 mV and ±34 mV run once a corner, and -10 mV over 20 seeds at the corner with the largest local step (ff_85C_1v32 in runs P, Q and S) is `make offset-sweep` (doc/offset_sweep.md) | CPU time: one run of both locks took 460 s |
 | The tap and settle benches run at ngspice's default reltol; offset and range at 1e-4 | at 1e-3 a threshold moves by about 2 mV, which the offset figures cannot afford but the codes of the loops can |
 | d_cosim's newtap_cosim splits its 274 outputs into ports of at most 32 bits, and decks split bridges into instances of at most 127 nodes | ngspice's Icarus link passes 32 bits a port, and wider bridges crash (doc/failures/cosim_port_width.md) |
-| The analog power at typical is near 230 µW, against the plan's 128 µW | trim_ref takes two 20 µA branches plus its 6 µA divider, and the bias tree's PMOS diode 10 µA (DR21) |
+| The analog power at typical is 233 µW on the extracted core, against the plan's 128 µW | trim_ref's replica runs at the slicer's 20 µA and its two branches and divider take 23 µA more, the bias tree's PMOS diode 10 µA, and the drawn slicers about 66 µA of clocked current (DR21, doc/failures/power_drawn_core.md) |
 
 ## Repository
 
