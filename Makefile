@@ -96,6 +96,8 @@ power-up: deps layout
 # Magic's extraction draws every trim unit and dummy as devices of their own (667 MOS); the benches
 # take it with the parallel devices merged and the shorted dummies dropped (112 MOS, all of Magic's
 # capacitance), which the sign-off matches against the schematic before it simulates it.
+# The extraction runs on a copy of the core configuration without its extracted key, since signoff
+# refuses that key while the file it names is missing or stale (a clean clone, a changed schematic).
 .PHONY: layout
 layout: build/gds/slicer_trim.gds build/merged/slicer_trim.spice
 
@@ -104,8 +106,9 @@ build/gds/slicer_trim.gds: layout/slicer_trim.py
 	$(PYTHON_EXE) layout/slicer_trim.py $@
 
 build/merged/slicer_trim.spice: build/gds/slicer_trim.gds spice/slicer_trim.sp spice/slicer.sp spice/trim_dac.sp scripts/merge_parallel.py
-	signoff extract signoff/newtap_core.toml slicer_trim
 	mkdir -p build/merged
+	grep -v '^extracted' signoff/newtap_core.toml > build/core_extract.toml
+	signoff extract build/core_extract.toml slicer_trim
 	python3 scripts/merge_parallel.py build/extracted/slicer_trim.spice $@
 
 # each block's shortest bench once at the crossings that the ranges allow, recorded in doc/
