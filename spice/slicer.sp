@@ -52,10 +52,10 @@ XM2 q inn cs avss sg13_lv_nmos w=5u l=2u ng=1
 * 20 to 40 mV below avdd. The equaliser removes the difference that the trim code makes.
 XMrp p gpq avdd avdd sg13_lv_pmos w=1u l=0.13u
 XMrq q gpq avdd avdd sg13_lv_pmos w=1u l=0.13u
-* 4 um (from 2 um): the P-Q difference that the trim code leaves at the end of reset adds to
-* the clocked step. On the schematic 1, 2, 3, 4 um gave 1.050, 1.031, 1.012, 0.986 times the
-* static step at ss; on the extracted core 4 um moves it only at typical (1.065 to 1.048)
-XMeq p gpq q avdd sg13_lv_pmos w=4u l=0.13u
+* 2 um (from 1 um): the P-Q difference that the trim code leaves at the end of reset adds to
+* the clocked step; 1, 2, 3 um give 1.050, 1.031, 1.012 times the static step at ss, and at
+* 3 um the steps at +-34 mV stand 5.2% above the lower centre step
+XMeq p gpq q avdd sg13_lv_pmos w=2u l=0.13u
 
 * latch stage
 * P and Q hold xp and xq low until they fall through about 0.6 V. The latch is powered by its
@@ -70,13 +70,12 @@ XMlz tl gtl avss avss sg13_lv_nmos w=0.3u l=0.13u
 XMlp1 xp xq tl avdd sg13_lv_pmos w=8u l=0.26u
 XMlp2 xq xp tl avdd sg13_lv_pmos w=8u l=0.26u
 * sized with XMhp and XMhq, so the latch trips at the same P and Q
-XMln1 xp xq avss avss sg13_lv_nmos w=2u l=0.26u
-XMln2 xq xp avss avss sg13_lv_nmos w=2u l=0.26u
-* 2/0.26 (from 2/0.13): half the W/L trips the latch at a higher P and Q, nearer the trim
-* cascodes' saturation, and twice the area gives 5.4 mV threshold sigma against 7.7 mV. On the extracted core the ss compression fell from 1.136 to 1.100 and the ff step
-* ratio from 1.091 to 1.068. 0.5/0.13 passed 15 mV sigma at 0.5 of its size to the input.
-XMhp xp p avss avss sg13_lv_nmos w=2u l=0.26u
-XMhq xq q avss avss sg13_lv_nmos w=2u l=0.26u
+XMln1 xp xq avss avss sg13_lv_nmos w=2u l=0.13u
+XMln2 xq xp avss avss sg13_lv_nmos w=2u l=0.13u
+* 2/0.13: 7.7 mV threshold sigma, which reaches the input at 0.35 of its size at ff; 0.5 um
+* passed 15 mV at 0.5. Wider or longer devices load P and Q and raise the step.
+XMhp xp p avss avss sg13_lv_nmos w=2u l=0.13u
+XMhq xq q avss avss sg13_lv_nmos w=2u l=0.13u
 
 * NAND SR latch, holds the sign through reset
 XMip xpb xp avss avss sg13_lv_nmos w=0.5u l=0.13u

@@ -72,18 +72,14 @@ XMu0c u02 nref u03 avss sg13_lv_nmos w=1.5u l=10u
 XMu0d u03 nref avss avss sg13_lv_nmos w=1.5u l=10u
 
 * steering, a high bit sends its units to Q and raises the threshold
-* Width follows the bit's current, 1 um fingers (0.5 um for b1 and b0), so the large drawn bit
-* nodes (b3 to b5 about 115 to 135 fF) follow tp and tq through a small resistance. With 0.5 um
-* for every bit the extracted core's step across the top bit's carry was 1.24 mV at ss, -40 C,
-* against 1.55 mV at the ends, and the compression 1.136; with these widths 1.48 and 1.54 mV.
-XMsq5 tq t5 b5 avss sg13_lv_nmos w=8u l=0.13u ng=8
-XMsp5 tp n5 b5 avss sg13_lv_nmos w=8u l=0.13u ng=8
-XMsq4 tq t4 b4 avss sg13_lv_nmos w=4u l=0.13u ng=4
-XMsp4 tp n4 b4 avss sg13_lv_nmos w=4u l=0.13u ng=4
-XMsq3 tq t3 b3 avss sg13_lv_nmos w=2u l=0.13u ng=2
-XMsp3 tp n3 b3 avss sg13_lv_nmos w=2u l=0.13u ng=2
-XMsq2 tq t2 b2 avss sg13_lv_nmos w=1u l=0.13u
-XMsp2 tp n2 b2 avss sg13_lv_nmos w=1u l=0.13u
+XMsq5 tq t5 b5 avss sg13_lv_nmos w=0.5u l=0.13u
+XMsp5 tp n5 b5 avss sg13_lv_nmos w=0.5u l=0.13u
+XMsq4 tq t4 b4 avss sg13_lv_nmos w=0.5u l=0.13u
+XMsp4 tp n4 b4 avss sg13_lv_nmos w=0.5u l=0.13u
+XMsq3 tq t3 b3 avss sg13_lv_nmos w=0.5u l=0.13u
+XMsp3 tp n3 b3 avss sg13_lv_nmos w=0.5u l=0.13u
+XMsq2 tq t2 b2 avss sg13_lv_nmos w=0.5u l=0.13u
+XMsp2 tp n2 b2 avss sg13_lv_nmos w=0.5u l=0.13u
 XMsq1 tq t1 b1 avss sg13_lv_nmos w=0.5u l=0.13u
 XMsp1 tp n1 b1 avss sg13_lv_nmos w=0.5u l=0.13u
 XMsq0 tq t0 b0 avss sg13_lv_nmos w=0.5u l=0.13u

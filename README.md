@@ -131,12 +131,11 @@ input slow mode settles within about 100 cycles.
 The slicer is a double-tail StrongARM: an NMOS input pair of long devices in moderate
 inversion with a 20 µA tail source that stays biased through the clock phase, and a separate
 clocked latch stage driven by the pair's drains P and Q, with a NAND SR latch behind it. The
-latch stage's PMOS are 8/0.26 µm, since at 0.13 µm the kit's length draw
-reached the input nearly whole (offset before trim σ 16.9 mV at ff against 3.0 mV with 2/0.13 µm
-inputs, failure note "Slicer offset before trim twice as wide over seeds"). Its NMOS are 2/0.26 µm,
-so it trips at a higher P and Q, and a 4 µm equaliser sits between P and Q; on the drawn core the
-clocked step stands 4 to 7% above the static one (failure note "Trim step out of its window on the
-drawn core"). The trim DAC sinks binary-weighted unit currents from P or Q, so its sum is constant and the
+latch stage's inputs are 2/0.13 µm and its PMOS 8/0.26 µm, since at 0.13 µm the kit's length draw
+reached the input nearly whole (offset before trim σ 16.9 mV at ff against 3.0 mV now, failure note
+"Slicer offset before trim twice as wide over seeds"), and a 2 µm equaliser between P and Q keeps
+the clocked step within 3% of the static one. The
+trim DAC sinks binary-weighted unit currents from P or Q, so its sum is constant and the
 decision time does not depend on the code. Its unit is four 1.5/10 devices in series at about
 90 nA, σ(Iu) 0.91% at ss and -40 C with every term of the kit's mismatch model; each bit is one
 stack 2^k units wide, which draws as 2^k separate units would within 1% of σ
@@ -169,7 +168,7 @@ doc/design_review.rst, and each design failure met on the way in doc/failures/.
 ![slicer_trim layout](doc/plots/slicer_trim_layout.png)
 
 `make layout` draws the core slicer_trim with layout/slicer_trim.py (klayout.db and the kit's
-PCells), 234.6 x 157.6 µm. From the bottom up: the trim array; band 1, with the DAC's switches,
+PCells), 234.6 x 157.1 µm. From the bottom up: the trim array; band 1, with the DAC's switches,
 inverters and reference cascode on an NMOS row, a Metal3 channel and a short PMOS row; one NWell and
 ntap1 stripe; band 2, the slicer alone (97 µm wide), with its PMOS row, a Metal3 channel of 27
 tracks and its NMOS row under a ptap1 stripe. The MIM of the cascode gates sits right of band 1's rows.
@@ -179,7 +178,7 @@ Matching:
 |---|---|
 | input pair | each device as two halves, dummy M1 M2 M2 M1 dummy, common-centroid, with no input gate beside P or Q |
 | P, Q, xp and xq | their devices drawn as mirror images about the pair's centre, the loads of xp and xq ordered and turned for equal coupling; each net, and each input, on a track of its own with empty tracks between and beside them (17.1, 17.1, 17.9 and 18.1 fF extracted with the wider latch stage, against 27.1, 28.0, 46.4 and 43.7 fF on the first layout, with one channel across the core) |
-| trim side | tp and tq, their slots and the two itrim lines at mirror places about the middle, on fixed tracks kept free of clocked nets (tp and tq 42.9 fF each with the steering switches sized by bit, 38.5 and 38.2 fF before) |
+| trim side | tp and tq, their slots and the two itrim lines at mirror places about the middle, on fixed tracks kept free of clocked nets (tp and tq 38.5 and 38.2 fF) |
 | trim units | every unit its own four-device stack, 3 x 27 slots, common-centroid by bit (every group's centroid on the centre slot), a ring of dummy units; each group's stack nodes joined level by level, so LVS merges them into the schematic's stacks |
 | ties | a ptap1 stripe under every unit row, under band 1's NMOS row and over band 2's, so no N+ area lies more than about 11 µm from a tie |
 
@@ -194,14 +193,12 @@ typ_27C_1v20 with no mismatch:
 | earlier two-band layout (failure note "Trim range of the extracted core shifted low") | -60.9 / +37.1 | 1.54 | 1.038 | |
 | pair's side of band 2 balanced | -47.4 / +52.1 | 1.445 | 0.974 | 1.093 |
 | trim side symmetric (failure note "Centre step of the extracted core too large once the trim side was clean") | -49.0 / +51.9 | 1.62 | 1.092 | 0.988 |
-| the same with the wider latch stage | -50.0 / +51.5 | 1.58 | 1.065 | 1.019 |
-| present: XMeq 4 µm, latch NMOS 2/0.26 µm, steering switches sized by bit | -50.1 / +51.7 | 1.565 | 1.044 | 1.042 |
+| present: the same with the wider latch stage | -50.0 / +51.5 | 1.58 | 1.065 | 1.019 |
 
-On the present layout the range is centred 0.8 mV high and the cover is 50.1 mV at typical. At
-the other corners and crossings the step ratio is 1.049 to 1.068 and misses its 1.05 at four of
-them, the centre step misses its 1.60 mV at ff (1.665 mV) and at ff and 1.08 V (1.625 mV), and the
-compression misses at ff and -40 C (1.071); the six conditions are in the failure note "Trim step
-out of its window on the drawn core". Details in doc/layout.md.
+On the present layout the range is centred 0.77 mV high and the cover is 50.0 mV, but the step
+ratio misses its 1.05, so the slicer is still to be sized for the drawn loads before the benches
+take the extracted netlist; ss_m40C_1v08 and ff_85C_1v32 were not run on it. Details in
+doc/layout.md.
 
 ## Benches
 

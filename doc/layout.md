@@ -5,9 +5,8 @@ schematic. `make layout` runs layout/slicer_trim.py, which places the kit's PCel
 ntap1, cmim) with klayout.db and draws every wire as a straight rectangle at computed coordinates. The
 device sizes sit in one table at the top of the script, one line a device, so a size change in
 slicer.sp or trim_dac.sp is a one-line edit there; the row lists below the table give each device's
-place. The core is 234.6 x 157.6 µm (36,971 µm²) with the slicer's latch stage of attempt 2 (failure
-note "Slicer offset before trim twice as wide over seeds") and the steering switches sized by bit
-(failure note "Trim step out of its window on the drawn core"); the trim array sets its width, and the
+place. The core is 234.6 x 157.1 µm (36,854 µm²) with the slicer's latch stage of attempt 2 (failure
+note "Slicer offset before trim twice as wide over seeds"); the trim array sets its width, and the
 slicer takes 97 µm of it.
 
 ![slicer_trim layout](plots/slicer_trim_layout.png)
@@ -23,7 +22,7 @@ of column 2, is at x = 96.1 µm):
 | Region | y (µm) | x (µm) | Content |
 |---|---|---|---|
 | Trim array | -1 to 100 | 4 to 239 | 81 trim units and a ring of 64 dummy units, 5 columns by 29 rows, with a ptap1 stripe under every row; the Metal2 tracks and Metal3 buses that join the stack nodes |
-| Band 1 NMOS | 101 to 103 | 53 to 126 | on its own ptap1 stripe: the steering switches XMsp5 to XMsp0 with the bit inverters left of the middle, XMsq0 to XMsq5 mirrored right of it, the reference cascode XMcd; the switches of b5 to b2 have 8, 4, 2 and 1 fingers of 1 µm, so the NMOS row is 1.6 µm high |
+| Band 1 NMOS | 101 to 103 | 57 to 120 | on its own ptap1 stripe: the steering switches XMsp5 to XMsp0 with the bit inverters left of the middle, XMsq0 to XMsq5 mirrored right of it, the reference cascode XMcd |
 | Band 1 channel | 104 to 114 | 48 to 146 | 21 Metal3 tracks: nref, tp and tq, b5 to b0 from the array on tracks of their own, an empty track, n5 to n0 and t5 to t0, an empty track, itrim |
 | Band 1 PMOS | 116 to 117 | 57 to 68 | the six bit inverters' PMOS, above their NMOS |
 | ntap1 stripe | 118 to 119 | 6 to 237 | avdd, in the NWell of both PMOS rows |
@@ -296,10 +295,10 @@ tests/test_layout_rules.py`:
 |---|---|
 | DRC, the kit's KLayout deck, one thread | no violation (density and antenna rules not run) |
 | LVS, Magic and netgen | match, 112 devices and 14 ports, 256 shorted dummy devices dropped |
-| Extraction | C only, 2.78 pF of wiring in all (slicer_trim.wiring_fF; 2.73 pF before the switches were sized by bit), most of it on nref and avss in the array (1.47 pF each); 100 to 135 fF on each joined node of b3 to b5 |
+| Extraction | C only, 2.73 pF of wiring in all (slicer_trim.wiring_fF), most of it on nref and avss in the array (1.47 pF each); 100 to 135 fF on each joined node of b3 to b5 |
 | LU.b and wide-line spacing (layout/layout_rules.py) | no violation; 14 tests pass |
 | Planted fault: b1 and b2 unit counts swapped in the map | caught by LVS (b2 levels drawn W = 3 µm against 6 µm) |
-| Area | 36,971 µm² (234.6 x 157.6 µm), with the switches sized by bit; 36,854 µm² (234.6 x 157.1 µm) before them, with the wider latch stage; 35,447 µm² (234.6 x 151.1 µm) before it |
+| Area | 36,854 µm² (234.6 x 157.1 µm), with the wider latch stage; 35,447 µm² (234.6 x 151.1 µm) before it |
 | core_trim_range | open: no range bench in this configuration; runs outside CI under "Trim side" and below |
 
 LVS reads a copy of the schematic made by `make layout` without the `cparasitic` wire loads of slicer.sp
