@@ -197,8 +197,9 @@ typ_27C_1v20 with no mismatch:
 
 On the present layout the range is centred 0.77 mV high and the cover is 50.0 mV, but the step
 ratio misses its 1.05, so the slicer is still to be sized for the drawn loads before the benches
-take the extracted netlist; ss_m40C_1v08 and ff_85C_1v32 were not run on it. Details in
-doc/layout.md.
+take the extracted netlist; ss_m40C_1v08 and ff_85C_1v32 were not run on it here. Three attempts at
+the step on the drawn loads, at all three corners and their crossings, are in the failure note "Trim
+step out of its window on the drawn core"; none is kept yet. Details in doc/layout.md.
 
 ## Benches
 
