@@ -4,7 +4,9 @@ Design review
 The plan went through a design review before any design work, and a second reading of the
 plan added three cases (DR9 to DR11). The review of the first cut added DR12 to DR17, and a
 review of the new trim_ref, by one reviewer given only the specification and the circuit, added
-DR18 to DR24 (DC runs of its own; no clocked runs). Each row gives the failing case, its
+DR18 to DR24 (DC runs of its own; no clocked runs). The review of the drawn core, which ran the
+range, offset and tap benches on the core's extraction with its parallel devices merged, added
+DR25 to DR31. Each row gives the failing case, its
 severity, the fix now in the design, and the bench or run that covers it. "Covered" means the
 named bench runs in CI and prints the figure; "not yet" means the part that would show it is
 still on the pending list (signoff/pending).
@@ -120,7 +122,8 @@ still on the pending list (signoff/pending).
        ss and -40 C, 0.75% typical, 0.64% ff, with every kit term (180 separate units a corner).
        Each group of n units is one stack n units wide, which draws as n separate units would
        within 1% of σ; 81 separate stacks made the slicer benches too slow for CI
-       (doc/failures/trim_unit_instances.md). Every unit its own instance stays on the pending list.
+       (doc/failures/trim_unit_instances.md). The review of the drawn core closed this row: a
+       stack n units wide meets the aim of separate instances.
      - offset bench over 20 seeds at every corner; `make dr3-sweep` (20 seeds at
        ss_m40C_1v08 and ff_85C_1v32, doc/dr3_sweep.md): local steps at 31/32 and 47/48 at most 1.53
        and 1.52 mV at ss, 1.72 and 1.60 mV at ff, every run complete
@@ -229,3 +232,58 @@ still on the pending list (signoff/pending).
        a cycle, the weight DAC's full scale) do not rest on the last percent of the trim current.
      - range and offset benches at every corner; the settle and tap benches start earlier, as
        above
+   * - DR25
+     - On the drawn core's extraction the clocked trim step leaves its window: centre step 1.685 mV
+       at ff_85C_1v32, step ratio 1.065 typical and 1.091 at ff, compression 1.136 at
+       ss_m40C_1v08, and four crossing rows. The static step spans 1.362 to 1.544 mV over the
+       corners (DR18), and the drawn loads add 6 to 9% to the clocked step at typical and ff.
+     - fails the project's step rows on the extraction; the specification's range and residual
+       rows hold
+     - Open. Three attempts on the extraction (failure note "Trim step out of its window on the
+       drawn core"): a 4 µm equaliser; with the latch stage's NMOS at 2/0.26 µm; with the
+       steering switches sized by bit. The third brings the ratio to 1.044 to 1.068 and the
+       compression to 1.071 at most over the six conditions, and shows that the ss compression is
+       a dip of the step across the top bit's carry (1.24 against 1.55 mV), but two of three
+       offset seeds at ss then hold no toggling lock, so none is kept. The step rows stand on the
+       pending list for the margins of the drawn core.
+     - range bench on the extraction at every corner and crossing row; not yet met
+   * - DR26
+     - Power on the extraction at typical is 261.1 µW against 250 µW: the extracted clocked nets
+       of the slicers add about 18 µW to the schematic's 242.9 µW.
+     - fails the power row on the extraction
+     - trim_ref's branches at 10 µA (DR21): 233.35 µW at typ_27C_1v20 on the extraction, with
+       adapt_rate 0.873, full scale 19.50 µA and codes 127 and 0 (failure note "Analog supply
+       power above its limit on the drawn core"). The clocked nets are not resized.
+     - tap bench power at typical on the extraction; covered
+   * - DR27
+     - The settle figure reads the beat wander: the codes wander by ±2 codes on the 200-cycle
+       pattern of 20 MHz against 1.9 MHz, and the final code is the mean of the last 100 cycles,
+       so settle_g is 196 cycles at ss on the schematic and 71 at typical from the same waveform.
+     - settle_g can fail, or give no figure, with no change in the loop
+     - Open.
+     - not yet
+   * - DR28
+     - At ss a unit drain pulled low in an evaluation recovers over tens of ns, so the trim current
+       may depend on the code's history and the held search may not measure the held trim.
+     - degrades the residual's measurement
+     - Open; the same fix as DR25.
+     - not yet
+   * - DR29
+     - CI took 56 minutes and 338 CPU minutes on 8 cores; on a 2-core machine it needs about
+       170 minutes against CI's 120.
+     - nothing lands on a 2-core machine
+     - Open. The drawn core runs as the merged extraction, which costs about what the schematic
+       did.
+     - the bench table that CI prints; not yet within a 2-core budget
+   * - DR30
+     - Whether d_cosim passes an adc_bridge's UNKNOWN to Icarus as X is not shown, so the benches'
+       unknown-sign checks may be unable to fire.
+     - the unknown-sign checks may never fire
+     - Open.
+     - not yet
+   * - DR31
+     - The tap bench takes full scale over 13.75 to 14 µs whatever the code; on the extraction the
+       weight reaches code 127 only at 14 µs, and the figure reads 19.50 against 20.03 µA.
+     - full_scale can pass or fail on the adaptation rate, not the DAC
+     - Open.
+     - not yet

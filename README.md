@@ -96,7 +96,7 @@ it needs:
 |---|---|
 | `make sim` | builds the logic for d_cosim, runs the whole circuit at typical (tap bench) and writes doc/plots/tap_codes.png |
 | `make test` | builds the logic, runs the measurement tests (pytest), then `signoff run` on every configuration in signoff/, and prints the pending list and the CPU minutes of every bench |
-| `make layout` | draws the core slicer_trim (build/gds/slicer_trim.gds) and the wire-load-free schematic copy that its LVS reads (doc/layout.md) |
+| `make layout` | draws the core slicer_trim (build/gds/slicer_trim.gds) and writes the extraction that the benches simulate, its parallel devices merged (build/merged/slicer_trim.spice, doc/layout.md) |
 | `make crossings` | outside CI: the range and wdac benches once at each crossing of the corners, recorded in doc/crossings.md |
 | `make dr3-sweep` | outside CI: the local steps at codes 31/32 and 47/48 over 20 seeds at ss_m40C_1v08 and ff_85C_1v32 (benches/dr3.toml), recorded in doc/dr3_sweep.md |
 | `make offset-sweep` | outside CI: the -10 mV lock over 20 seeds at ff_85C_1v32, recorded in doc/offset_sweep.md |
@@ -184,24 +184,30 @@ Matching:
 | trim units | every unit its own four-device stack, 3 x 27 slots, common-centroid by bit (every group's centroid on the centre slot), a ring of dummy units; each group's stack nodes joined level by level, so LVS merges them into the schematic's stacks |
 | ties | a ptap1 stripe under every unit row, under band 1's NMOS row and over band 2's, so no N+ area lies more than about 11 µm from a tie |
 
-signoff/newtap_core.toml runs DRC, LVS and extraction on it (all pass on this layout, doc/layout.md);
-layout/layout_rules.py measures LU.b and the wide-line spacing on the GDS. The benches still
-simulate the schematic. The range bench on the extraction, its parallel units merged and its
-shorted dummies dropped by scripts/merge_parallel.py (doc/failures/core_extracted_cpu.md), at
-typ_27C_1v20 with no mismatch:
+signoff/newtap_core.toml runs DRC, LVS and extraction on it and the range bench on its extraction
+(doc/layout.md); layout/layout_rules.py measures LU.b and the wide-line spacing on the GDS. Every
+bench simulates the drawn core as extracted. `make layout` writes Magic's extraction through
+`signoff extract` (667 MOS, each trim unit and each dummy of the ring drawn as devices of their own)
+and merges it with scripts/merge_parallel.py: parallel devices of one gate, bulk and pair of drain and
+source nets become one, and the shorted dummies are dropped, which leaves the schematic's 112 devices
+with all of Magic's capacitance (doc/failures/core_extracted_cpu.md). Both configurations name that
+netlist as the core's `extracted` view, so the sign-off matches it against the schematic before it
+simulates it. The schematic blocks of the drawn core carry no estimated wire loads.
+
+The range bench on the extraction at typ_27C_1v20 with no mismatch, over the layouts drawn so far:
 
 | Layout | low / high (mV) | centre step (mV) | step ratio | compression |
 |---|---|---|---|---|
 | earlier two-band layout (failure note "Trim range of the extracted core shifted low") | -60.9 / +37.1 | 1.54 | 1.038 | |
 | pair's side of band 2 balanced | -47.4 / +52.1 | 1.445 | 0.974 | 1.093 |
 | trim side symmetric (failure note "Centre step of the extracted core too large once the trim side was clean") | -49.0 / +51.9 | 1.62 | 1.092 | 0.988 |
-| present: the same with the wider latch stage | -50.0 / +51.5 | 1.58 | 1.065 | 1.019 |
+| present: the same with the wider latch stage | -49.97 / +51.50 | 1.58 | 1.065 | 1.019 |
 
-On the present layout the range is centred 0.77 mV high and the cover is 50.0 mV, but the step
-ratio misses its 1.05, so the slicer is still to be sized for the drawn loads before the benches
-take the extracted netlist; ss_m40C_1v08 and ff_85C_1v32 were not run on it here. Three attempts at
-the step on the drawn loads, at all three corners and their crossings, are in the failure note "Trim
-step out of its window on the drawn core"; none is kept yet. Details in doc/layout.md.
+The range is centred 0.77 mV high, and the cover holds at every corner (Results), but the clocked
+step on the drawn loads stands 5 to 9% above the static step at typical and ff, and the step across
+the top bit's carry dips at ss. Three attempts at the step on the drawn loads, at all three corners
+and their crossings, are in the failure note "Trim step out of its window on the drawn core"; none is
+kept, and the step rows are on the pending list. Details in doc/layout.md.
 
 ## Benches
 

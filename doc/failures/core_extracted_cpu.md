@@ -31,6 +31,7 @@ and length that share gate, bulk and the pair of drain and source nets, adding w
 junction areas in the first device's orientation, and drops the devices whose four terminals are one
 net; capacitors and the MIM stay as they are. On the extraction above it gives 112 devices with the
 schematic's count and total width for every model and length, and the whole of Magic's capacitance;
-a point then costs what a schematic point costs. Wiring it into the benches (the netlist the
-benches simulate for slicer_trim) is not done yet: it waits for the floorplan with short P, Q, xp
-and xq wires, since every bench's figures move with those loads.
+a point then costs what a schematic point costs. `make layout` writes the merged netlist into build/
+after `signoff extract`, and both configurations name it as the core's `extracted` view, so every
+bench simulates it once the sign-off has matched it against the schematic and found at least half of
+Magic's capacitance on it.

@@ -12,6 +12,6 @@ compares only drawable devices.
 
 ## Fix
 
-`make layout` writes a copy of the four schematic files under build/spice without the `cparasitic`
-lines, and signoff/newtap_core.toml reads that copy. The copy goes once the loads are removed from
-slicer.sp and trim_dac.sp, which the drawn core now replaces with its extracted wiring.
+While the benches still simulated the schematic, `make layout` wrote a copy of the four schematic
+files under build/spice without the `cparasitic` lines for LVS. Now that every bench simulates the
+extraction, slicer.sp and trim_dac.sp carry no estimated wire loads, and LVS reads them as they are.
