@@ -130,7 +130,7 @@ landed slicer, trim DAC and layout stay, with the figures of the first table. At
 miss 8 of the 18 step figures, and their offset was not run.
 
 The slicer's power on attempt 3 was not measured within this work (a tap bench run at typ_27C_1v20 on
-it was started); the wider latch NMOS and equaliser add about 4 fF of gate to each of P, Q, xp, xq
+it was stopped after 34 minutes, unfinished); the wider latch NMOS and equaliser add about 4 fF of gate to each of P, Q, xp, xq
 and gpq by area, and the clocked wiring moved by under 0.25 fF a net.
 
 The next steps are the lock at ss on attempt 3 (which change moves seed 1's code, and the threshold
