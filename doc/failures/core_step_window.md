@@ -129,9 +129,12 @@ held everywhere (cover 47.1 mV or more). But the residual offset row cannot be s
 landed slicer, trim DAC and layout stay, with the figures of the first table. Attempts 1 and 2 each
 miss 8 of the 18 step figures, and their offset was not run.
 
-The slicer's power on attempt 3 was not measured within this work (a tap bench run at typ_27C_1v20 on
-it was stopped after 34 minutes, unfinished); the wider latch NMOS and equaliser add about 4 fF of gate to each of P, Q, xp, xq
-and gpq by area, and the clocked wiring moved by under 0.25 fF a net.
+The tap bench at typ_27C_1v20 on attempt 3 (`signoff sim signoff/newtap.toml tap --corner
+typ_27C_1v20 --samples 0`, run folder build/a3_tap_typ) gives 266.8 µW of analog supply power against
+261.1 µW for the landed core in the design review's run (section "DR26 power on the drawn loads"), with
+full scale 19.50 µA and an adaptation rate of 0.873 codes a cycle as there. The 5.7 µW is a second
+reason not to keep it: the wider latch NMOS and equaliser add about 4 fF of gate to each of P, Q, xp,
+xq and gpq by area, while the clocked wiring moved by under 0.25 fF a net.
 
 The next steps are the lock at ss on attempt 3 (which change moves seed 1's code, and the threshold
 at the code where it sits), and a uniform cut of the clocked excess, since on attempt 3 the ratio sits
