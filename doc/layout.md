@@ -299,32 +299,20 @@ tests/test_layout_rules.py`:
 | LU.b and wide-line spacing (layout/layout_rules.py) | no violation; 14 tests pass |
 | Planted fault: b1 and b2 unit counts swapped in the map | caught by LVS (b2 levels drawn W = 3 µm against 6 µm) |
 | Area | 36,854 µm² (234.6 x 157.1 µm), with the wider latch stage; 35,447 µm² (234.6 x 151.1 µm) before it |
-| core_trim_range | open: no range bench in this configuration; runs outside CI under "Trim side" and below |
+| core_trim_range | the range bench on the merged extraction at the three corners, in this configuration; figures in the README's results |
 
-LVS reads a copy of the schematic made by `make layout` without the `cparasitic` wire loads of slicer.sp
-and trim_dac.sp. The sign-off's LVS refuses ideal elements, and these loads stand for the wiring that the
-layout now draws. The copy goes once the loads are removed from the two schematics.
+LVS reads slicer.sp and trim_dac.sp as they are: since every bench simulates the extraction, they
+carry no estimated wire loads.
 
 ## Not done yet
 
-- The row core_trim_range has no bench in signoff/newtap_core.toml. The range bench ran outside CI at
-  typ_27C_1v20 with no mismatch, in a scratch configuration with only the range bench, the rows
-  trim_range_low, trim_range_high, trim_centre_step and trim_step_against_reference, and for slicer_trim
-  either the layout key (every unit drawn) or, by the netlist key, the extraction with its parallel
-  devices merged and its shorted dummies dropped (scripts/merge_parallel.py,
-  doc/failures/core_extracted_cpu.md), run by `signoff sim CONFIG range --corner typ_27C_1v20 --samples
-  0` on one core (and the row trim_step_compression, the larger end step over the centre step). Both
-  slicers of the bench are then the extracted core. With the wider latch stage of attempt 2 in the
-  schematic and the layout, the merged extraction at typ_27C_1v20 gives -49.965 / +51.495 mV (centred
-  0.77 mV high), a centre step of 1.58 mV, a step ratio of 1.065 and a compression of 1.019, so
-  trim_step_against_reference still misses there; ss_m40C_1v08 and ff_85C_1v32 were not run on it.
-  Before that latch, on the symmetric trim side (section "Trim side"), the range at typ_27C_1v20 was
-  -49.0 / +51.9 mV and the compression 0.988, but the centre step is 1.62 mV
-  and the step ratio 1.092, so trim_centre_step and trim_step_against_reference miss (failure note
-  "Centre step of the extracted core too large once the trim side was clean"), and the range is centred
-  1.48 mV high. The layout that balanced the pair's side met those two rows and missed the compression
-  (1.093). The earlier two-band layout missed by 11 mV (failure note "Trim range of the extracted core
-  shifted low").
+- The step on the drawn loads. Every bench simulates the merged extraction (make layout), and
+  signoff/newtap_core.toml runs the range bench on it at the three corners for core_trim_range. The
+  clocked step stands 5 to 9% above the static one at typical and ff, and at ss the step across the
+  top bit's carry dips to 1.24 mV against 1.55 mV at the ends, so the project's step rows miss (failure
+  note "Trim step out of its window on the drawn core", with three attempts, none kept). Earlier layouts
+  ran the range bench in a scratch configuration at typ_27C_1v20 with no mismatch, either with the
+  layout key (every unit drawn) or with the merged extraction:
 
 | Range bench at typ_27C_1v20 | low_mv | high_mv | cover_mv | centre_step_mv | step_31_32_mv | step_ratio | CPU minutes |
 |---|---|---|---|---|---|---|---|
