@@ -59,7 +59,8 @@ signoff: cosim layout
 
 # -10 mV lock over 20 seeds at the corner with the largest local step, recorded in doc/
 # The corner is the one with the largest held step over the 20 seeds at +10 mV in the last whole run
-# (run P: 1.66 mV at ff_85C_1v32, against 1.59 typical and 1.51 at ss_m40C_1v08).
+# (run U, on the extracted core: 1.74 mV at ff_85C_1v32 and at typ_27C_1v20, 1.67 at ss_m40C_1v08;
+# ff_85C_1v32 also has the largest centre step, 1.685 mV).
 OFFSET_SWEEP_CORNER ?= ff_85C_1v32
 .PHONY: offset-sweep offset-sweep-record
 offset-sweep: deps cosim layout

@@ -235,7 +235,8 @@ still on the pending list (signoff/pending).
    * - DR25
      - On the drawn core's extraction the clocked trim step leaves its window: centre step 1.685 mV
        at ff_85C_1v32, step ratio 1.065 typical and 1.091 at ff, compression 1.136 at
-       ss_m40C_1v08, and four crossing rows. The static step spans 1.362 to 1.544 mV over the
+       ss_m40C_1v08, and six rows at CI's three crossings (run U); `make crossings` shows step
+       rows missed at five of its six crossings, the range met at all. The static step spans 1.362 to 1.544 mV over the
        corners (DR18), and the drawn loads add 6 to 9% to the clocked step at typical and ff.
      - fails the project's step rows on the extraction; the specification's range and residual
        rows hold
@@ -258,13 +259,16 @@ still on the pending list (signoff/pending).
    * - DR27
      - The settle figure reads the beat wander: the codes wander by ±2 codes on the 200-cycle
        pattern of 20 MHz against 1.9 MHz, and the final code is the mean of the last 100 cycles,
-       so settle_g is 196 cycles at ss on the schematic and 71 at typical from the same waveform.
+       so settle_g is 196 cycles at ss on the schematic and 71 at typical from the same waveform;
+       run U on the extraction gives 71 to 73 at every corner.
      - settle_g can fail, or give no figure, with no change in the loop
      - Open.
      - not yet
    * - DR28
      - At ss a unit drain pulled low in an evaluation recovers over tens of ns, so the trim current
-       may depend on the code's history and the held search may not measure the held trim.
+       may depend on the code's history and the held search may not measure the held trim. On
+       the extraction `make power-up` (pq_low) has P and Q fall to 0.21 V at ss_m40C_1v08 after
+       a decision, and the trim cascodes' drain-source voltage to -0.07 to -0.10 V.
      - degrades the residual's measurement
      - Open; the same fix as DR25.
      - not yet
@@ -272,8 +276,9 @@ still on the pending list (signoff/pending).
      - CI took 56 minutes and 338 CPU minutes on 8 cores; on a 2-core machine it needs about
        170 minutes against CI's 120.
      - nothing lands on a 2-core machine
-     - Open. The drawn core runs as the merged extraction, which costs about what the schematic
-       did.
+     - Open. In run U, with the merged extraction in every bench, CI took 418.8 CPU minutes and
+       74.1 minutes on 8 cores beside three sweeps; a tap run took 37.5 CPU minutes against 23.6
+       on the schematic.
      - the bench table that CI prints; not yet within a 2-core budget
    * - DR30
      - Whether d_cosim passes an adc_bridge's UNKNOWN to Icarus as X is not shown, so the benches'

@@ -343,7 +343,9 @@ carry no estimated wire loads.
   +37.015 mV, cover 37.015 mV, centre step 1.495 mV, static step 1.3616 mV, step ratio 1.098,
   compression 0.983, in 6.2 CPU minutes (the schematic: 5.3). The present layout's runs at
   ss_m40C_1v08 and ff_85C_1v32 are under "Trim side"; the layout that balanced the pair's side was not
-  run there. No run with mismatch was made on any extracted layout.
+  run there. Of the layouts on the way, only the present one was run with mismatch: run U, the whole
+  CI run on commit 4861a10, ran every bench with slicer_trim as its merged extraction, the offset bench over 20 seeds at each
+  corner (worst residual 1.345 to 1.485 mV by corner, largest local step 1.74 mV; README, Results).
 - P and Q (13.5 fF each), xp and xq (15.4 and 15.2 fF) and most other slicer nets stay above the
   aims of 8, 5 and 5 fF. Tried on the way and not kept: XMeq drawn whole instead of in two halves
   (P 9.1 fF, Q 9.4 fF, 3.8% apart); P, Q, xp and xq beside the PMOS row instead of the NMOS row (P 10.9

@@ -35,3 +35,22 @@ a point then costs what a schematic point costs. `make layout` writes the merged
 after `signoff extract`, and both configurations name it as the core's `extracted` view, so every
 bench simulates it once the sign-off has matched it against the schematic and found at least half of
 Magic's capacitance on it.
+
+## Whole run on the merged extraction
+
+Run U (`.ci/run` on a clean clone of commit 4861a10, every bench on the merged extraction, three
+sweeps sharing the 8 cores for most of its hour) against CI run C4 (schematic with estimated wire
+loads, alone on the machine for most of its hour), CPU minutes by the bench table:
+
+| Bench | Run C4 | Run U |
+|---|---|---|
+| offset, 69 runs | 175.0 | 168.8 |
+| range | 50.8 for 9 runs | 64.9 for 10 runs |
+| settle, 3 runs | 47.3 | 59.9 |
+| tap, 3 runs | 70.8 | 112.7 |
+| wdac, 63 runs | 14.5 | 12.5 |
+| all | 358.4, 55.6 minutes | 418.8, 74.1 minutes |
+
+Whether the extra time of the tap, settle and range runs comes from more time points or dearer
+ones was not counted, and the sweeps beside run U add an amount that was not measured. The tap
+runs set the end of the whole run, 37.4 to 37.7 CPU minutes each.
