@@ -113,8 +113,10 @@ still on the pending list (signoff/pending).
        simulated (rsh_sim) and ibias.
      - range bench at the three corners and as crossing rows: ff at 1.08 V; ss with
        rsh_rppd = 234; ff at -40 C with rsh_rppd = 286, with rows on rsh_sim that show the
-       parameter arrived; covered: run S meets all three crossing rows (step ratio 1.018,
-       1.032, 1.022). The review of the new trim_ref is rows DR18 to DR24.
+       parameter arrived. Run S on the schematic met all three crossing rows (step ratio 1.018,
+       1.032, 1.022); run U on the extracted core meets the range at all three (cover 47.3 to
+       51.5 mV) but not every step row there (DR25). The review of the new trim_ref is rows
+       DR18 to DR24.
    * - DR13
      - Trim units written with m share one width draw, and the unit σ is about 1.25%.
      - blocks residual_offset over mismatch
@@ -125,8 +127,10 @@ still on the pending list (signoff/pending).
        (doc/failures/trim_unit_instances.md). The review of the drawn core closed this row: a
        stack n units wide meets the aim of separate instances.
      - offset bench over 20 seeds at every corner; `make dr3-sweep` (20 seeds at
-       ss_m40C_1v08 and ff_85C_1v32, doc/dr3_sweep.md): local steps at 31/32 and 47/48 at most 1.53
-       and 1.52 mV at ss, 1.72 and 1.60 mV at ff, every run complete
+       ss_m40C_1v08 and ff_85C_1v32, doc/dr3_sweep.md) on the extracted core: local steps at
+       31/32 and 47/48 at most 1.56 and 1.67 mV at ss, 1.95 and 1.85 mV at ff, every run complete;
+       the 1.95 mV step at ff seed 11 is above the 1.9 mV bound (pending, with DR25). On the
+       schematic they were at most 1.53, 1.52, 1.72 and 1.60 mV
    * - DR14
      - The bench bumped the held code up, so holding the upper code of a toggle measured the
        step above it and never the step that bounds the residual.
@@ -164,7 +168,9 @@ still on the pending list (signoff/pending).
        trim σ 3.0 mV at ff over 20 seeds, against 16.9 mV with the earlier 0.5 µm inputs, which
        had taken the ratio from 1.075 to 1.035 (doc/failures/offset_before_trim_spread.md,
        doc/failures/slicer_ss_step.md).
-     - range bench step_ratio at every corner and at the crossing rows; covered
+     - range bench step_ratio at every corner and at the crossing rows; met in run S on the
+       schematic (1.014 to 1.032); on the extracted core in run U 1.002 at ss and 1.065 and 1.091
+       at typical and ff, the drawn loads' share (DR25)
    * - DR17
      - The 20-seed lock ran on +10 mV only, so the lower half of the array was never held over
        seeds.
@@ -173,7 +179,8 @@ still on the pending list (signoff/pending).
        corner (rows residual_offset_negative, residual_offset_34mv,
        residual_offset_minus_34mv), and `make offset-sweep` runs -10 mV over 20 seeds at
        ff_85C_1v32, the corner with the largest local step, into doc/offset_sweep.md: every seed
-       completes, residual at most 1.395 mV, local step at most 1.61 mV, on the present sources.
+       completes, residual at most 1.555 mV, local step at most 1.78 mV, on the extracted core
+       (sources of run U).
      - offset bench; covered
    * - DR18
      - Review of the ratiometric trim_ref: over 54 DC crossings the centre step (2·Iu/gm, DC

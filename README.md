@@ -33,49 +33,54 @@ means that everything that failed is listed in signoff/pending, which CI prints.
 
 ## Results
 
-Figures are from the schematic with the kit's estimated wire loads: the core is drawn and passes
-DRC, LVS and extraction, but the benches do not simulate its extracted netlist yet. Run **S** is
-`signoff run signoff/newtap.toml -j 8` on the sources of this commit's sign-off, with the wider
-latch stage (62 minutes on 8 cores beside `make crossings`, 397.3 CPU minutes with the planted
-fault); every one of its 147 runs completes, and it failed only because the pending list still
-held the two offset rows that it met, which were then removed. Mismatch rows give the worst of the
-20 seeds. **crossings** is `make crossings` on the same sources (doc/crossings.md). **sweep** is
-`make offset-sweep` and **dr3** `make dr3-sweep`, both on the same sources (doc/offset_sweep.md,
-doc/dr3_sweep.md, exit status 0 each).
+Run **U** is `.ci/run` on a clean clone of commit 4861a10 with an empty HOME: exit 0 in 74.1
+minutes on 8 cores, signoff/newtap.toml SIGNOFF OPEN (every item that failed is on the pending
+list) and signoff/newtap_core.toml SIGNOFF PASS, 418.8 CPU minutes by the bench table, with
+`make crossings`, `make offset-sweep` and `make dr3-sweep` running beside it for most of its hour.
+Every one of its 148 runs completes. The benches simulate the drawn core slicer_trim as Magic's
+extraction with its parallel devices merged (112 MOS and 698 capacitors, counted in the netlist of
+run U's tap run at typical) and the other blocks (bias, trim_ref, weight_dac and the kit cells)
+as schematic; signoff's own table labels each row "on the schematic" all the same. Mismatch rows
+give the worst of the 20 seeds. **crossings** is `make crossings` (doc/crossings.md), **sweep**
+`make offset-sweep` (doc/offset_sweep.md), both on the sources of run U with the extracted core.
+**dr3** is `make dr3-sweep` (doc/dr3_sweep.md), on the same sources.
 
 | Row | Limit | typ_27C_1v20 | ss_m40C_1v08 | ff_85C_1v32 | Run | Status |
 |---|---|---|---|---|---|---|
-| residual_offset (mV, 20 seeds) | ≤ 2.0 | 1.325 | 1.395 | 1.515 | S | met |
-| residual_offset_1mv, stretch | ≤ 1.0 | 1.325 | 1.395 | 1.515 | S | stretch, missed |
-| offset_before_trim (mV, 20 seeds) | reported | -8.3 to 2.5, σ 2.6 | -8.0 to 3.7, σ 2.9 | -10.0 to 3.5, σ 3.0 | S | reported; σ 16.9 mV at ff with the earlier latch stage (doc/failures/offset_before_trim_spread.md) |
-| largest_local_step (mV, 20 seeds), project | ≤ 1.9 | 1.58 | 1.51 | 1.63 | S | met |
-| residual_offset_negative (mV), project | ≤ 2.0 | 0.975 | 0.275 | 1.385 | S | met |
-| residual_offset_34mv (mV), project | ≤ 2.0 | 0.545 | 1.375 | 0.115 | S | met |
-| residual_offset_minus_34mv (mV), project | ≤ 2.0 | 0.535 | 1.375 | 0.115 | S | met |
-| trim_range_low (mV) | ≤ -40 | -46.42 | -43.90 | -47.52 | S | met |
-| trim_range_high (mV) | ≥ 40 | 46.45 | 43.92 | 47.58 | S | met |
-| trim_centre_step (mV), project | 1.30 to 1.60 | 1.495 | 1.375 | 1.555 | S | met |
-| trim_step_against_reference, project | 0.95 to 1.05 | 1.018 | 1.026 | 1.014 | S | met |
-| trim_step_compression, project | ≤ 1.05 | 1.010 | 1.033 | 0.965 | S | met |
-| crossing ff, 1.08 V: low / high / centre step / ratio / compression, project | as above, step 1.33 to 1.60 | | | -46.84 / +46.92 / 1.525 / 1.018 / 0.970 | S | met |
-| crossing ss, rsh_rppd 234: low / high / centre step / ratio / compression, project | as above | | -43.95 / +43.97 / 1.385 / 1.032 / 1.025 | | S | met; rsh_sim 230.4 Ω/sq |
-| crossing ff, -40 C, rsh_rppd 286: low / high / centre step / ratio / compression, project | as above | | | -46.39 / +46.42 / 1.485 / 1.022 / 1.024 | S | met; rsh_sim 281.6 Ω/sq |
-| local steps 31/32 and 47/48 over 20 seeds (DR3) | ≤ 1.9 | | 1.53 / 1.52 (20 of 20) | 1.72 / 1.60 (20 of 20) | dr3 | met; every run completes |
-| every other crossing of the corners (slow and cold at 1.32 V, slow and hot, fast and hot at 1.08 V, fast and cold, passives) | as above | | | | crossings | met; step ratio 1.015 to 1.032, compression 0.964 to 1.032, every figure in doc/crossings.md |
-| settle_e (cycles) | ≤ 200 | 56 | 59 | 56 | S | met |
-| settle_g (cycles) | ≤ 200 | 71 | 196 | 71 | S | met, 2% margin at ss |
-| wdac_dnl (LSB, 20 seeds) | ≤ 0.5 | 0.097 worst (ss) | | | S | met |
-| wdac_monotonic (LSB, 20 seeds) | ≥ 0 | 0.903 worst (ss) | | | S | met |
-| wdac_inl (LSB, 20 seeds), stretch | ≤ 0.5 | 0.421 worst (ss) | | | S | stretch, met |
-| wdac_full_scale_at_045 (µA), project | 19 to 21 | 20.09 | | | S | met |
-| wdac_compliance (%), project | ≤ 2 | 0.12 to 0.50 over the corners | | | S | met |
-| adapt_rate (codes/cycle); adapt_rate_typical, project | ≥ 0.8 | 0.940 | 0.887 | 0.934 | S | met at every corner |
-| tap_top_code / tap_bottom_code, project | 127 / 0 | 127 / 0 | 127 / 0 | 127 / 0 | S | met |
-| full_scale (µA) | 19 to 21 | 20.03 | 18.25 | 22.13 | S | met at typical, where the row holds; it follows ibias, a V/R current of the rppd type |
-| power (µW) | ≤ 250 | 242.9 | 188.6 | 308.9 | S | met at typical, where the row holds; 7.1 µW of margin (227.1 µW with the earlier latch stage) |
-| planted circuit fault (trim_ref's output mirror typed 4 µm wide) | caught | | | | S | caught by trim_centre_step |
-| core_trim_range (mV), drawn core | ≥ 40 | 49.965 at typical on the present layout, parallel devices merged | | | outside CI | pending: the extracted range bench is not in CI; step ratio 1.065 there (doc/layout.md) |
-| -10 mV lock over 20 seeds (`make offset-sweep`) | residual ≤ 2.0 | | | 1.395, local step 1.61 (20 of 20) | sweep | met |
+| residual_offset (mV, 20 seeds) | ≤ 2.0 | 1.485 | 1.425 | 1.345 | U | met |
+| residual_offset_1mv, stretch | ≤ 1.0 | 1.485 | 1.425 | 1.345 | U | stretch, missed (17 of 60 runs above 1 mV) |
+| offset_before_trim (mV, 20 seeds) | reported | -9.3 to 7.1, σ 3.8 | -10.0 to 5.8, σ 3.6 | -10.0 to 10.0, σ 5.3 | U | reported; σ 2.6 to 3.0 on the schematic in run S |
+| largest_local_step (mV, 20 seeds), project | ≤ 1.9 | 1.74 | 1.67 | 1.74 | U | met |
+| residual_offset_negative (mV), project | ≤ 2.0 | 1.185 | 0.685 | 1.445 | U | met |
+| residual_offset_34mv (mV), project | ≤ 2.0 | 1.105 | 0.585 | 0.555 | U | met |
+| residual_offset_minus_34mv (mV), project | ≤ 2.0 | 1.295 | 0.435 | 0.455 | U | met |
+| trim_range_low (mV) | ≤ -40 | -49.965 | -47.755 | -50.755 | U | met |
+| trim_range_high (mV) | ≥ 40 | 51.495 | 48.755 | 52.555 | U | met |
+| core_trim_range (mV), drawn core, signoff/newtap_core.toml | ≥ 40 | 49.965 | 47.755 | 50.755 | U | met |
+| trim_centre_step (mV), project | 1.30 to 1.60 | 1.58 | 1.365 | 1.685 | U | missed at ff, pending (DR25) |
+| trim_step_against_reference, project | 0.95 to 1.05 | 1.065 | 1.002 | 1.091 | U | missed at typ and ff, pending (DR25) |
+| trim_step_compression, project | ≤ 1.05 | 1.019 | 1.136 | 0.955 | U | missed at ss, pending (DR25) |
+| crossing ff, 1.08 V: low / high / centre step / ratio / compression, project | as above, step 1.33 to 1.60 | | | -49.275 / +51.015 / 1.615 / 1.070 / 0.972 | U | range met; step and ratio missed, pending |
+| crossing ss, rsh_rppd 234: low / high / centre step / ratio / compression, project | as above | | -47.275 / +48.105 / 1.435 / 1.051 / 1.059 | | U | range and step met; ratio and compression missed, pending; rsh_sim 230.4 Ω/sq |
+| crossing ff, -40 C, rsh_rppd 286: low / high / centre step / ratio / compression, project | as above | | | -51.465 / +53.065 / 1.605 / 1.090 / 1.041 | U | range and compression met; step and ratio missed, pending; rsh_sim 281.6 Ω/sq |
+| every other crossing of the corners (slow and cold at 1.32 V, slow and hot, fast and cold, passives at wcs with ff, at bcs with ss) | as above | | | | crossings | range met at all six (cover 47.3 to 51.0 mV); step rows missed at five: centre step up to 1.665 mV, step ratio up to 1.096, compression up to 1.081 (pending row crossings_step_window) |
+| local steps 31/32 and 47/48 over 20 seeds (DR3) | ≤ 1.9 | | 1.56 / 1.67 (20 of 20) | 1.95 / 1.85 (20 of 20) | dr3 | missed at ff: the step from 31 to 32 is 1.95 mV at seed 11, one of the 40 values above 1.9 (pending dr3_local_step) |
+| settle_e (cycles) | ≤ 200 | 50 | 53 | 49 | U | met |
+| settle_g (cycles) | ≤ 200 | 73 | 73 | 71 | U | met; the final code is read over half of the codes' 200-cycle wander (DR27, pending) |
+| wdac_dnl (LSB, 20 seeds) | ≤ 0.5 | 0.078 | 0.097 | 0.065 | U | met |
+| wdac_monotonic (LSB, 20 seeds) | ≥ 0 | 0.922 | 0.903 | 0.936 | U | met |
+| wdac_inl (LSB, 20 seeds), stretch | ≤ 0.5 | 0.337 | 0.421 | 0.280 | U | stretch, met |
+| wdac_full_scale_at_045 (µA), project | 19 to 21 | 20.09 | | | U | met |
+| wdac_compliance (%), project | ≤ 2 | 0.25 | 0.12 | 0.50 | U | met |
+| adapt_rate (codes/cycle); adapt_rate_typical, project | ≥ 0.8 | 0.873 | 0.920 | 0.873 | U | met at every corner |
+| tap_top_code / tap_bottom_code, project | 127 / 0 | 127 / 0 | 127 / 0 | 127 / 0 | U | met |
+| settle_push_e / settle_push_g, project | 0 / 63 | 0 / 63 | 0 / 63 | 0 / 63 | U | met |
+| full_scale (µA) | 19 to 21 | 19.50 | 18.19 | 21.56 | U | met at typical, where the row holds; it follows ibias, a V/R current of the rppd type; the window can open before the weight reaches code 127 (DR31, pending), and the weight DAC bench gives 20.09 at code 127 |
+| power (µW) | ≤ 250 | 233.35 | 176.88 | 302.86 | U | met at typical, where the row holds; 16.6 µW of margin |
+| DRC, LVS (112 devices, 14 ports), extraction of slicer_trim | pass | | | | U | pass |
+| planted circuit fault (trim_ref's output mirror typed 4 µm wide) | caught | | | | U | caught by crossing_ss_bcs_centre_step: 2.62 mV |
+| planted layout fault (two trim groups swapped in the unit-to-bit map) | caught | | | | U | caught by LVS |
+| -10 mV lock over 20 seeds (`make offset-sweep`) | residual ≤ 2.0 | | | 1.555, local step 1.78 (20 of 20) | sweep | met |
 | cutoff_slow_10mv, cutoff_slow_20mv, mse_improvement, model_agreement | model | | | | | pending: model not built |
 | logic_bench, logic_reset, flow_* | logic | | | | | pending: not built |
 
@@ -240,37 +245,36 @@ sample the recorded codes once a cycle; the DAC linearity from scripts/wdac_line
 ngspice's analysis time, one thread a run, on this 8-core machine; signoff runs up to eight runs
 at once.
 
-| Bench | Runs in CI | CPU minutes, CI run C4 | CPU minutes, run S | CPU minutes, run Q (before) |
+| Bench | Runs in CI | CPU minutes, run U (extracted core) | CPU minutes, CI run C4 (schematic) | CPU minutes, run S (schematic) |
 |---|---|---|---|---|
-| offset | 20 seeds × 3 corners at +10 mV, and -10, +34, -34 mV once a corner | 175.0 for 69 runs | 195.6 for 69 runs | 124.0 for 69 runs |
-| range | 3 corners and 3 crossings, and 3 runs of the planted fault | 50.8 for 9 runs | 55.2 for 9 runs | 42.3 for 9 runs |
-| settle | 3 | 47.3 | 54.1 | 33.9 |
-| tap | 3 | 70.8 | 77.0 | 61.0 |
-| wdac | 20 seeds × 3 corners, one DC sweep a run | 14.5 for 63 runs | 15.4 for 63 runs | 13.8 for 63 runs |
-| all | 147 | 358.4; the whole of .ci/run 55.6 minutes on 8 cores | 397.3, 62 minutes on 8 cores beside `make crossings` | 275.0, 60 minutes on 5 cores beside a 3-job sweep |
+| offset | 20 seeds × 3 corners at +10 mV, and -10, +34, -34 mV once a corner | 168.8 for 69 runs | 175.0 for 69 runs | 195.6 for 69 runs |
+| range | 3 corners and 3 crossings, the core configuration's 3 corners, and the planted fault's run (run U); 3 corners, 3 crossings and 3 fault runs before | 64.9 for 10 runs | 50.8 for 9 runs | 55.2 for 9 runs |
+| settle | 3 | 59.9 | 47.3 | 54.1 |
+| tap | 3 | 112.7 | 70.8 | 77.0 |
+| wdac | 20 seeds × 3 corners, one DC sweep a run | 12.5 for 63 runs | 14.5 for 63 runs | 15.4 for 63 runs |
+| all | 148 (run U), 147 before | 418.8; the whole of .ci/run 74.1 minutes on 8 cores beside three sweeps | 358.4; the whole of .ci/run 55.6 minutes on 8 cores | 397.3, 62 minutes on 8 cores beside `make crossings` |
 
-Run Q is the whole run of the sources before the clock's regeneration corners (DR15) and the wider
-latch stage. The corners add time points: one offset deck went from 29,459 to 34,980 points
-(+19%, doc/failures/ff_timestep_stop.md). Run R, on the corners with the earlier latch stage, took
-410.8 CPU minutes while 9 to 11 ngspice runs shared the 8 cores for most of its hour, and run S
-shared them with one or two runs of `make crossings`, so both are high by an amount that was not
-measured. Run C4 is `.ci/run` on a clean clone of the sources of run S (commit 08b12d2) with an
-empty HOME: exit 0 in 3,336 s, both configurations SIGNOFF OPEN; a `make offset-sweep` at the
-lowest priority (nice 19) shared the machine for its last 17 minutes. Each whole run includes
-the planted circuit fault, whose three range runs take about 350 s of the run's time.
+Run U simulates the drawn core's merged extraction in every bench; runs C4 and S simulated the schematic
+with estimated wire loads. Its three tap runs took 37.4 to 37.7 CPU minutes each against 23.6 in
+run C4, and start after the offset runs, so they set the end of the run. For most of its hour
+`make crossings` (two runs at once), `make offset-sweep` (two) and `make dr3-sweep` (five) shared
+the 8 cores with it, so its times are high by an amount that was not measured. Run C4 is `.ci/run`
+on a clean clone of the sources of run S (commit 08b12d2) with an empty HOME: exit 0 in 3,336 s.
+The planted circuit fault now runs one range run (the ss crossing), 6.5 minutes of run U's time.
 
-signoff/newtap_core.toml adds DRC, LVS, extraction and the planted layout fault, about a minute;
-it simulates nothing yet. The specification's 30-minute aim is missed (pending list); the
-75-minute budget of both configurations and CI's 120 minutes hold. `make test` prints the table of
-every bench after each run (scripts/bench_minutes.py).
+signoff/newtap_core.toml adds DRC, LVS and extraction of the drawn core (about 25 s), its planted
+layout fault (4 s) and the range bench at the three corners (6.4 minutes of wall time). The
+specification's 30-minute aim is missed (pending list); the 75-minute budget of both
+configurations was held in run U with 0.9 minutes to spare while the sweeps shared its cores, and
+CI's 120 minutes hold. `make test` prints the table of every bench after each run
+(scripts/bench_minutes.py).
 
 Every group of trim units is one stack in the simulated netlist: with 81 separate stacks a range
-run took over 20 minutes and a settle run over 40 (doc/failures/trim_unit_instances.md). The
-offset bench now locks until the code toggles and stops when its last search is done (about 40%
-fewer time points a run, doc/failures/offset_cpu.md), and the wdac bench sweeps its codes in one DC
-analysis, with the same currents to 2.4 pA. In run P a range, settle or tap run took 33 to 54% longer
-than in the run before it (C2), and in run Q the offset and settle benches took 25% less than in run
-P; where that time goes was not measured.
+run took over 20 minutes and a settle run over 40 (doc/failures/trim_unit_instances.md), and the
+extraction's 667 MOS are merged back to 112 (doc/failures/core_extracted_cpu.md). The offset bench
+locks until the code toggles and stops when its last search is done (about 40% fewer time points
+a run, doc/failures/offset_cpu.md), and the wdac bench sweeps its codes in one DC analysis, with
+the same currents to 2.4 pA.
 
 The tap and settle sequences have no slack to cut. The anti-phase window of the tap bench is 150
 cycles for 127 codes, which a weight at the row's limit of 0.8 codes a cycle would need 159 cycles
@@ -289,12 +293,12 @@ The design follows NEWTAP architecture, with these changes.
 | The slicer ends its own evaluation and precharges P and Q once decided | a trim unit drain pulled to 0 V took tens of ns to recover (doc/failures/trim_unit_drains.md) |
 | A trim bit is one stack of four devices 2^k units wide (w = 2^k·1.5 µm, ng = 2^k), not 2^k separate stacks; the layout draws every unit and joins each group's stack nodes | 81 separate stacks made a range run take over 20 minutes; a stack 2^k units wide draws within 1% of σ of separate units (doc/failures/trim_unit_instances.md) |
 | ibias is a V/R current of the rppd type, and trim_ref's ΔV is a copy of it through an rppd resistor alone | a share of avdd or a constant ibias left the step follow the supply or the sheet resistance, wider than its window (design review DR12) |
-| The port table asks for 15 µs of reset after power-up; the range and offset benches hold the clock in reset for 15 µs, the tap and settle benches for 6 µs, so their first cycles run before the trim units have settled | the trim units settle within 1% in 9.5 to 12 µs through their gate capacitance (the trim_ref review's transient, DR24); `make power-up` (doc/power_up.md) gives 9.37, 8.28 and 10.48 µs at typ, ss and ff on the present units |
+| The port table asks for 15 µs of reset after power-up; the range and offset benches hold the clock in reset for 15 µs, the tap and settle benches for 6 µs, so their first cycles run before the trim units have settled | the trim units settle within 1% in 9.5 to 12 µs through their gate capacitance (the trim_ref review's transient, DR24); `make power-up` (doc/power_up.md) gives 9.91, 8.84 and 11.00 µs at typ, ss and ff on the extracted core |
 | Every mirror of the bias tree and the weight DAC is a self-cascode | no cascode bias line is needed, and an output holds to avdd - 0.26 V |
 | Each sign is loaded by a kit buffer in place of the capture flip-flop | the flip-flop's floating internal nodes stopped runs with 'timestep too small' |
 | The logic's thermometer lines drive the weight DAC from the XSPICE bridges (100 ps edges); the trim codes pass through kit buffers | 254 kit buffers would double the devices of the tap bench |
 | The tap sequence has a 60-cycle quadrature lock and an 80-cycle in-phase ramp (plan: 100 and 85) | CPU time; the weight still saturates at both ends |
-| The offset bench locks on +10 mV over the 20 seeds; -10 mV and ±34 mV run once a corner, and -10 mV over 20 seeds at the corner with the largest local step (ff_85C_1v32 in runs P, Q and S) is `make offset-sweep` (doc/offset_sweep.md) | CPU time: one run of both locks took 460 s |
+| The offset bench locks on +10 mV over the 20 seeds; -10 mV and ±34 mV run once a corner, and -10 mV over 20 seeds at the corner with the largest local step (ff_85C_1v32 in runs P, Q and S; in run U ff_85C_1v32 and typ_27C_1v20 share the largest, 1.74 mV) is `make offset-sweep` (doc/offset_sweep.md) | CPU time: one run of both locks took 460 s |
 | The tap and settle benches run at ngspice's default reltol; offset and range at 1e-4 | at 1e-3 a threshold moves by about 2 mV, which the offset figures cannot afford but the codes of the loops can |
 | d_cosim's newtap_cosim splits its 274 outputs into ports of at most 32 bits, and decks split bridges into instances of at most 127 nodes | ngspice's Icarus link passes 32 bits a port, and wider bridges crash (doc/failures/cosim_port_width.md) |
 | The analog power at typical is 233 µW on the extracted core, against the plan's 128 µW | trim_ref's replica runs at the slicer's 20 µA and its two branches and divider take 23 µA more, the bias tree's PMOS diode 10 µA, and the drawn slicers about 66 µA of clocked current (DR21, doc/failures/power_drawn_core.md) |
