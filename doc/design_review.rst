@@ -283,9 +283,8 @@ still on the pending list (signoff/pending).
      - CI took 56 minutes and 338 CPU minutes on 8 cores; on a 2-core machine it needs about
        170 minutes against CI's 120.
      - nothing lands on a 2-core machine
-     - Open. In run U, with the merged extraction in every bench, CI took 418.8 CPU minutes and
-       74.1 minutes on 8 cores beside three sweeps; a tap run took 37.5 CPU minutes against 23.6
-       on the schematic.
+     - Open. In run V, with the merged extraction in every bench and alone on the machine, CI took
+       306.0 CPU minutes and 52.4 minutes on 8 cores; on 2 cores that is at least 153 minutes.
      - the bench table that CI prints; not yet within a 2-core budget
    * - DR30
      - Whether d_cosim passes an adc_bridge's UNKNOWN to Icarus as X is not shown, so the benches'

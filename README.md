@@ -43,7 +43,9 @@ run U's tap run at typical) and the other blocks (bias, trim_ref, weight_dac and
 as schematic; signoff's own table labels each row "on the schematic" all the same. Mismatch rows
 give the worst of the 20 seeds. **crossings** is `make crossings` (doc/crossings.md), **sweep**
 `make offset-sweep` (doc/offset_sweep.md), both on the sources of run U with the extracted core.
-**dr3** is `make dr3-sweep` (doc/dr3_sweep.md), on the same sources.
+**dr3** is `make dr3-sweep` (doc/dr3_sweep.md), on the same sources. Run **V**, `.ci/run` on a
+clean clone of commit 2a1c00e alone on the machine, gave every figure of run U again (its table of
+rows and its values file are the same to the last digit) in 52.4 minutes.
 
 | Row | Limit | typ_27C_1v20 | ss_m40C_1v08 | ff_85C_1v32 | Run | Status |
 |---|---|---|---|---|---|---|
@@ -118,7 +120,7 @@ CI runs `.ci/run`, which installs what it uses and calls `make test`.
 | ep, en, gp, gn | input | error and gradient, common mode avdd/2, 10 to 20 mV peak at 1.9 MHz, 1 kΩ source on each side |
 | ibias | input | 10 µA into the IP at typical, a V/R current of the rppd type: the SoC's bias generator puts its reference voltage across an rppd resistor, so ibias follows the rppd sheet resistance (about ±10% over the resistor corners) and its temperature coefficient; the trim step depends on that |
 | clk | input | 20 MHz, 50% duty; the slicers decide at the falling edge, the logic registers on the rising edge |
-| rst_n | input | asynchronous assert, synchronous release; hold it low for at least 15 µs after avdd has ramped, while the trim units settle on their reference (9.5 to 12 µs in the review's transient, design review DR24) |
+| rst_n | input | asynchronous assert, synchronous release; hold it low for at least 15 µs after avdd has ramped, while the trim units settle on their reference (9.5 to 12 µs in the review's transient, design review DR24; 8.8 to 11.0 µs within 1% by `make power-up` on the extracted core) |
 | enable | input | 1 adapts, 0 holds every counter |
 | speed | input | 0 fast (one DAC step a cycle), 1 slow (six more low bits, every time constant 64 times longer) |
 | sgn_e, sgn_g | output | sliced signs |
@@ -137,9 +139,10 @@ The slicer is a double-tail StrongARM: an NMOS input pair of long devices in mod
 inversion with a 20 µA tail source that stays biased through the clock phase, and a separate
 clocked latch stage driven by the pair's drains P and Q, with a NAND SR latch behind it. The
 latch stage's inputs are 2/0.13 µm and its PMOS 8/0.26 µm, since at 0.13 µm the kit's length draw
-reached the input nearly whole (offset before trim σ 16.9 mV at ff against 3.0 mV now, failure note
+reached the input nearly whole (offset before trim σ 16.9 mV at ff against 3.0 mV on the schematic and 5.3 mV on the extracted core in run U, failure note
 "Slicer offset before trim twice as wide over seeds"), and a 2 µm equaliser between P and Q keeps
-the clocked step within 3% of the static one. The
+the clocked step within 3% of the static one on the schematic; on the drawn core's extraction the
+clocked step stands 0.2 to 9.1% above the static one over the corners (design review DR25). The
 trim DAC sinks binary-weighted unit currents from P or Q, so its sum is constant and the
 decision time does not depend on the code. Its unit is four 1.5/10 devices in series at about
 90 nA, σ(Iu) 0.91% at ss and -40 C with every term of the kit's mismatch model; each bit is one
@@ -149,8 +152,8 @@ at the slicer's current density with ΔV = I·R across its gates, a 10 µA copy 
 an rppd resistor, so the step in volts follows ΔV rather than the pair's gm. Since ibias is a
 V/R current of the rppd type, ΔV is the bias generator's reference voltage times a ratio of two
 rppd resistors: the sheet resistance, its temperature coefficient and avdd all drop out, and
-the step holds within the window that the range and the residual offset allow (about 1.33 to
-1.60 mV). A constant ibias would not do: the step would follow the sheet resistance, 234 to
+on the schematic the step held within the window that the range and the residual offset allow
+(about 1.33 to 1.60 mV) at every corner and crossing; on the extraction it leaves it at ff. A constant ibias would not do: the step would follow the sheet resistance, 234 to
 286 Ω/sq over the resistor corners (±10%), wider than that window on its own. The tails and
 the weight DAC's full scale follow ibias too, by the same ±10%; full scale is specified at
 typical, with 10 µA. Every bench makes ibias the same way, from 0.2592 V across a kit rppd of
@@ -245,28 +248,28 @@ sample the recorded codes once a cycle; the DAC linearity from scripts/wdac_line
 ngspice's analysis time, one thread a run, on this 8-core machine; signoff runs up to eight runs
 at once.
 
-| Bench | Runs in CI | CPU minutes, run U (extracted core) | CPU minutes, CI run C4 (schematic) | CPU minutes, run S (schematic) |
+| Bench | Runs in CI | CPU minutes, run V (extracted core) | run U (extracted core, beside sweeps) | CI run C4 (schematic) |
 |---|---|---|---|---|
-| offset | 20 seeds × 3 corners at +10 mV, and -10, +34, -34 mV once a corner | 168.8 for 69 runs | 175.0 for 69 runs | 195.6 for 69 runs |
-| range | 3 corners and 3 crossings, the core configuration's 3 corners, and the planted fault's run (run U); 3 corners, 3 crossings and 3 fault runs before | 64.9 for 10 runs | 50.8 for 9 runs | 55.2 for 9 runs |
-| settle | 3 | 59.9 | 47.3 | 54.1 |
-| tap | 3 | 112.7 | 70.8 | 77.0 |
-| wdac | 20 seeds × 3 corners, one DC sweep a run | 12.5 for 63 runs | 14.5 for 63 runs | 15.4 for 63 runs |
-| all | 148 (run U), 147 before | 418.8; the whole of .ci/run 74.1 minutes on 8 cores beside three sweeps | 358.4; the whole of .ci/run 55.6 minutes on 8 cores | 397.3, 62 minutes on 8 cores beside `make crossings` |
+| offset | 20 seeds × 3 corners at +10 mV, and -10, +34, -34 mV once a corner | 138.3 for 69 runs | 168.8 for 69 runs | 175.0 for 69 runs |
+| range | 3 corners and 3 crossings, the core configuration's 3 corners and the planted fault's run (runs V and U); 3 corners, 3 crossings and 3 fault runs in C4 | 51.3 for 10 runs | 64.9 for 10 runs | 50.8 for 9 runs |
+| settle | 3 | 40.7 | 59.9 | 47.3 |
+| tap | 3 | 65.7 | 112.7 | 70.8 |
+| wdac | 20 seeds × 3 corners, one DC sweep a run | 9.9 for 63 runs | 12.5 for 63 runs | 14.5 for 63 runs |
+| all | 148 (V, U), 147 (C4) | 306.0; the whole of .ci/run 52.4 minutes | 418.8; 74.1 minutes | 358.4; 55.6 minutes |
 
-Run U simulates the drawn core's merged extraction in every bench; runs C4 and S simulated the schematic
-with estimated wire loads. Its three tap runs took 37.4 to 37.7 CPU minutes each against 23.6 in
-run C4, and start after the offset runs, so they set the end of the run. For most of its hour
-`make crossings` (two runs at once), `make offset-sweep` (two) and `make dr3-sweep` (five) shared
-the 8 cores with it, so its times are high by an amount that was not measured. Run C4 is `.ci/run`
-on a clean clone of the sources of run S (commit 08b12d2) with an empty HOME: exit 0 in 3,336 s.
-The planted circuit fault now runs one range run (the ss crossing), 6.5 minutes of run U's time.
+Run V is `.ci/run` on a clean clone of commit 2a1c00e with an empty HOME, alone on the machine:
+exit 0, signoff/newtap.toml SIGNOFF OPEN and signoff/newtap_core.toml SIGNOFF PASS. Runs V and U
+simulate the drawn core's merged extraction in every bench, run C4 the schematic with estimated
+wire loads (commit 08b12d2, exit 0). Run U shared the 8 cores with `make crossings` (two runs at
+once), `make offset-sweep` (two) and `make dr3-sweep` (five) for most of its hour, and its times are
+37% higher than run V's for the same runs; its tap runs took 37.4 to 37.7 CPU minutes each, run V's
+21.8 to 22.0. The tap runs start after the offset runs and set the end of the run. The planted
+circuit fault runs one range run (the ss crossing).
 
-signoff/newtap_core.toml adds DRC, LVS and extraction of the drawn core (about 25 s), its planted
-layout fault (4 s) and the range bench at the three corners (6.4 minutes of wall time). The
-specification's 30-minute aim is missed (pending list); the 75-minute budget of both
-configurations was held in run U with 0.9 minutes to spare while the sweeps shared its cores, and
-CI's 120 minutes hold. `make test` prints the table of every bench after each run
+signoff/newtap_core.toml adds DRC, LVS and extraction of the drawn core (14 s in run V), its planted
+layout fault (3 s) and the range bench at the three corners (5.3 minutes of wall time). The
+specification's 30-minute aim is missed (pending list); the 75-minute budget of both configurations
+and CI's 120 minutes hold. `make test` prints the table of every bench after each run
 (scripts/bench_minutes.py).
 
 Every group of trim units is one stack in the simulated netlist: with 81 separate stacks a range

@@ -38,19 +38,22 @@ Magic's capacitance on it.
 
 ## Whole run on the merged extraction
 
-Run U (`.ci/run` on a clean clone of commit 4861a10, every bench on the merged extraction, three
-sweeps sharing the 8 cores for most of its hour) against CI run C4 (schematic with estimated wire
-loads, alone on the machine for most of its hour), CPU minutes by the bench table:
+Runs V and U are `.ci/run` on clean clones with every bench on the merged extraction: V alone on
+the machine (commit 2a1c00e), U with three sweeps sharing the 8 cores for most of its hour (commit
+4861a10); the benches and circuits are the same, and so is every figure. Run C4 is the schematic
+with estimated wire loads (commit 08b12d2). CPU minutes by the bench table:
 
-| Bench | Run C4 | Run U |
-|---|---|---|
-| offset, 69 runs | 175.0 | 168.8 |
-| range | 50.8 for 9 runs | 64.9 for 10 runs |
-| settle, 3 runs | 47.3 | 59.9 |
-| tap, 3 runs | 70.8 | 112.7 |
-| wdac, 63 runs | 14.5 | 12.5 |
-| all | 358.4, 55.6 minutes | 418.8, 74.1 minutes |
+| Bench | Run C4 (schematic) | Run V | Run U |
+|---|---|---|---|
+| offset, 69 runs | 175.0 | 138.3 | 168.8 |
+| range | 50.8 for 9 runs | 51.3 for 10 runs | 64.9 for 10 runs |
+| settle, 3 runs | 47.3 | 40.7 | 59.9 |
+| tap, 3 runs | 70.8 | 65.7 | 112.7 |
+| wdac, 63 runs | 14.5 | 9.9 | 12.5 |
+| all | 358.4, 55.6 minutes | 306.0, 52.4 minutes | 418.8, 74.1 minutes |
 
-Whether the extra time of the tap, settle and range runs comes from more time points or dearer
-ones was not counted, and the sweeps beside run U add an amount that was not measured. The tap
-runs set the end of the whole run, 37.4 to 37.7 CPU minutes each.
+Alone on the machine, the whole run on the extraction costs less than run C4 did on the schematic.
+The bench decks are the same in both; the circuits differ by the extraction in place of the
+estimated wire loads and by trim_ref's 10 µA branches (design review DR21), and C4 shared its last
+17 minutes with a sweep at nice 19, so the extraction's share alone is not separated. Run U's times
+are 37% above run V's for the same runs, which is the load of the sweeps beside it.
