@@ -57,6 +57,9 @@ signoff: cosim layout
 	echo "== CPU minutes of every bench"; python3 scripts/bench_minutes.py build/signoff || status=1; \
 	exit $$status
 
+# what the sweep records simulate
+RECORD_NETLISTS := on the merged extraction of the drawn core (slicer_trim) and the schematic of the other blocks
+
 # -10 mV lock over 20 seeds at the corner with the largest local step, recorded in doc/
 # The corner is the one with the largest held step over the 20 seeds at +10 mV in the last whole run
 # (run U, on the extracted core: 1.74 mV at ff_85C_1v32 and at typ_27C_1v20, 1.67 at ss_m40C_1v08;
@@ -74,7 +77,7 @@ offset-sweep: deps cosim layout
 offset-sweep-record:
 	@status=$$(cat build/offset_sweep.status); \
 	{ echo "# Offset bench at -10 mV over 20 seeds"; echo; \
-	  echo "Written by \`make offset-sweep\`, which runs \`signoff sim signoff/newtap.toml offset --corner $(OFFSET_SWEEP_CORNER) --at level=-0.01\` on the merged extraction of the drawn core (slicer_trim) and the schematic of the other blocks."; \
+	  echo "Written by \`make offset-sweep\`, which runs \`signoff sim signoff/newtap.toml offset --corner $(OFFSET_SWEEP_CORNER) --at level=-0.01\` $(RECORD_NETLISTS)."; \
 	  echo "The corner is the one with the largest local step in the 20-seed runs at +10 mV. signoff sim applies the level to every row of the bench, so each row line below is a -10 mV run, whatever its name; exit status $$status. The rows that run once a corner are judged here on the one nominal run; when its residual is far below the 2 mV limit, signoff doubts that residual_mv is in mV and leaves those rows not measured, which makes the exit status non-zero."; \
 	  echo; echo '```'; cat build/offset_sweep.log; echo '```'; echo; \
 	  echo "Each seed, from its run log by scripts/seed_table.py (largest is the maximum over the runs with a figure):"; echo; \
@@ -87,7 +90,7 @@ power-up: deps layout
 	@mkdir -p build; status=0; \
 	signoff sim benches/power_up.toml power_up pq_low --corner typ_27C_1v20,ss_m40C_1v08,ff_85C_1v32 -j $(SWEEP_JOBS) --out build/power_up > build/power_up.log 2>&1 || status=$$?; \
 	{ echo "# Trim reference after power-up, and the lowest P and Q"; echo; \
-	  echo "Written by \`make power-up\`, which runs \`signoff sim benches/power_up.toml power_up pq_low --corner typ_27C_1v20,ss_m40C_1v08,ff_85C_1v32\` on the merged extraction of the drawn core (slicer_trim) and the schematic of the other blocks; exit status $$status."; \
+	  echo "Written by \`make power-up\`, which runs \`signoff sim benches/power_up.toml power_up pq_low --corner typ_27C_1v20,ss_m40C_1v08,ff_85C_1v32\` $(RECORD_NETLISTS); exit status $$status."; \
 	  echo "settle_us is the last time a probe unit on the trim DAC's reference gate lies 1% away from its current at 60 us, after a 200 ns supply ramp with the clock held high. itr_a_headroom_v is avdd less the itr_a pin, against the bias tree's output limit of about 0.26 V."; \
 	  echo "pq_low clocks a slicer at code 63 (hi) and one at code 0 (lo) with the input at 0: the lowest P and Q and trim cascode drain-source voltages over 10 cycles, and in the evaluation from the falling edge at 7.475 us the times (ns after the edge) of the decision (done) and of the lowest point, with both voltages at done."; \
 	  echo; echo '```'; cat build/power_up.log; echo '```'; } > doc/power_up.md; \
@@ -129,7 +132,7 @@ passives_bcs_ss_args := range --corner ss_m40C_1v08 --at rsh_rppd=234 --at cap_c
 crossings: deps cosim layout
 	@mkdir -p build/crossings; status=0; \
 	{ echo "# Crossings of the corners"; echo; \
-	  echo "Written by \`make crossings\` on the merged extraction of the drawn core (slicer_trim) and the schematic of the other blocks. Each section is one \`signoff sim\` command on benches/crossings.toml (the range and wdac benches with the centre step, step ratio, compression and compliance rows, and the trim range rows of the specification), its exit status and all that it printed, failures included. The range bench holds the slicer, its trim DAC, trim_ref and the bias tree, and the wdac bench the weight DAC. The passives crossings run the range bench alone, since the weight DAC has no rppd or MIM; the range bench prints the sheet resistance and MIM capacitance per area that it simulated."; \
+	  echo "Written by \`make crossings\` $(RECORD_NETLISTS). Each section is one \`signoff sim\` command on benches/crossings.toml (the range and wdac benches with the centre step, step ratio, compression and compliance rows, and the trim range rows of the specification), its exit status and all that it printed, failures included. The range bench holds the slicer, its trim DAC, trim_ref and the bias tree, and the wdac bench the weight DAC. The passives crossings run the range bench alone, since the weight DAC has no rppd or MIM; the range bench prints the sheet resistance and MIM capacitance per area that it simulated."; \
 	} > doc/crossings.md; \
 	$(foreach crossing,$(CROSSINGS), \
 	  command="signoff sim benches/crossings.toml $($(crossing)_args) --samples 0 -j $(SWEEP_JOBS)"; \
@@ -155,7 +158,7 @@ DR3_COMMAND := signoff sim benches/dr3.toml range --corner ss_m40C_1v08,ff_85C_1
 dr3-sweep-record:
 	@status=$$(cat build/dr3_sweep.status); \
 	{ echo "# Local trim steps at 31/32 and 47/48 over 20 seeds"; echo; \
-	  echo "Written by \`make dr3-sweep\`, which runs \`$(DR3_COMMAND)\` on the merged extraction of the drawn core (slicer_trim) and the schematic of the other blocks; exit status $$status."; \
+	  echo "Written by \`make dr3-sweep\`, which runs \`$(DR3_COMMAND)\` $(RECORD_NETLISTS); exit status $$status."; \
 	  echo "The rows of benches/dr3.toml set local = 1 on the range bench, whose last two searches then run at codes 47 and 48 in place of the pair that holds +34 mV. step_31_32_mv is the step from code 31 to 32 and step_hi_mv the step from 47 to 48, each against the 1.9 mV bound that the offset bench holds the local step to. The nominal lines are the included trim-range rows, at local = 0."; \
 	  echo; echo '```'; cat build/dr3_sweep.log; echo '```'; \
 	  for corner in ss_m40C_1v08 ff_85C_1v32; do \

@@ -170,6 +170,10 @@ The logic (rtl/) captures each sign in one flip-flop, runs two 12-bit offset cou
 thermometer code of both polarities. In the benches it runs in ngspice through d_cosim on
 Icarus, built by `make cosim`.
 
+No block closes a loop around an amplifier and none biases itself: every current is mirrored from
+ibias, so there is no stability or start-up row. The trim reference's settling after the supply ramp
+is `make power-up` (doc/power_up.md).
+
 Circuit details are in the comments beside the devices, the design review in
 doc/design_review.rst, and each design failure met on the way in doc/failures/.
 
