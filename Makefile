@@ -57,6 +57,17 @@ signoff: cosim layout
 	echo "== CPU minutes of every bench"; python3 scripts/bench_minutes.py build/signoff || status=1; \
 	exit $$status
 
+# the datasheet's plots, from the run folders of the last `make signoff` (or `make test`)
+.PHONY: plots
+plots: deps
+	python3 scripts/datasheet_plots.py build/signoff/newtap doc/plots
+	python3 scripts/plot_codes.py build/signoff/newtap/spec/tap/typ_27C_1v20/codes.txt doc/plots/tap_codes.png
+
+# the tap logic through the stock OpenROAD flow, timed at the slow and fast Liberty corners
+.PHONY: flow
+flow:
+	SIGNOFF_DIR=build/flow bash flow/run_flow.sh
+
 # what the sweep records simulate
 RECORD_NETLISTS := on the merged extraction of the drawn core (slicer_trim) and the schematic of the other blocks
 

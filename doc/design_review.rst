@@ -9,7 +9,8 @@ range, offset and tap benches on the core's extraction with its parallel devices
 DR25 to DR31. Each row gives the failing case, its
 severity, the fix now in the design, and the bench or run that covers it. "Covered" means the
 named bench runs in CI and prints the figure; "not yet" means the part that would show it is
-still on the pending list (signoff/pending).
+still on the pending list (signoff/pending). Run X is `make signoff` on the sources that add the
+model, logic and flow benches (README, Results).
 
 .. list-table::
    :header-rows: 1
@@ -57,19 +58,29 @@ still on the pending list (signoff/pending).
      - The cutoff rows score 0.72 to 1.41 depending on which VLSB divides fc.
      - blocks cutoff_slow rows
      - VLSB is the mean step over the codes the loop visits, from the model's per-code table.
-     - model bench; not yet (model not built)
+     - model bench at every corner (fc, the equation and VLSB printed at A = 10 and 20 mV, the
+       input median stepped between points midway between two thresholds about the middle of
+       codes 31 and 32), and tests/test_model_runs.py, where doubling the DAC step doubles fc and
+       leaves the ratio at 1; covered: fc over the equation 0.995 to 1.018
+       at both amplitudes over the three corners (run X)
    * - DR6
      - An unresolved sign read as up by some counter bits and down by others jumps the code
        across half the range.
      - degrades robustness
      - One capture flip-flop a sign, its only load; counters and XOR take the captured sign.
      - RTL (rtl/newtap_logic.sv); the mixed-mode benches fail on an unknown sign; the logic
-       bench case at codes 0, 31, 32, 63 is not yet built
+       bench's case dr6_sign_at_edge (a sign changing at the sampling edge at codes 0, 31, 32 and
+       63 in both modes moves no code by more than one step) passes; covered. Its case
+       dr6_unknown_sign, a sign held at X across that edge, fails on the RTL (the X reaches the
+       counters and stays until reset) and is a listed miss on the pending list
+       (doc/failures/logic_unknown_sign.md, DR30)
    * - DR7
      - In fast mode an offset loop follows a 2.4 mV error at 1.9 MHz, which caps the MSE gain.
      - degrades mse_improvement
      - The MSE row runs in slow mode; the fast-mode figure is printed only.
-     - model bench; not yet (model not built)
+     - model bench's two-tap set-up at every corner, slow mode, with the fast-mode figure
+       printed beside it; covered: 34.19 / 34.54 / 35.62 dB in slow
+       mode (typ / ss / ff), 23.15 / 23.43 / 15.91 dB in fast mode (run X)
    * - DR8
      - The plan's tap sequence and model command overrun the 30-minute CI aim.
      - degrades CI time
@@ -90,7 +101,10 @@ still on the pending list (signoff/pending).
      - degrades residual_offset in use
      - The port table and datasheet state a minimum slow-mode time of 2,000 cycles before
        enable falls.
-     - model bench with a 20 mV sine; not yet (model not built)
+     - model bench with a 20 mV sine on 10 mV DC, the change to slow mode at seven points of
+       two IF periods and the hold 2,000 (or 200) slow cycles later; covered: after 2,000 slow cycles the held
+       threshold lies 0.96 / -1.29 / -1.71 mV from the input's median (typ / ss / ff, the worst
+       of the seven instants), after 200 slow cycles up to 4.28 mV (run X)
    * - DR11
      - The weight DAC's 0.45 V output compliance was never exercised; every bench loads the
        outputs with a PMOS diode near 0.7 V.

@@ -1,5 +1,9 @@
 #!/usr/bin/env python3
-"""CPU minutes of every bench, summed from the ngspice logs of a sign-off run."""
+"""CPU minutes of every bench, summed from the ngspice logs of a sign-off run.
+
+A command bench's run folder holds cpu_seconds.txt (scripts/cpu_time.py), the CPU of the command
+and all its children, which then stands for the ngspice logs below it.
+"""
 
 import argparse
 import collections
@@ -19,12 +23,25 @@ def bench_of(log):
     return parts[index + 1] if index + 2 < len(parts) else None
 
 
+def command_seconds(path):
+    """CPU seconds of a command bench's run, or None where the file holds no number."""
+    try:
+        return float(path.read_text().strip())
+    except ValueError:
+        return None
+
+
 def collect(root):
     """{bench: [seconds of each run, or None where the log has no time line]}"""
     runs = collections.defaultdict(list)
+    commands = [path.parent for path in pathlib.Path(root).rglob("cpu_seconds.txt")]
+    for path in sorted(pathlib.Path(root).rglob("cpu_seconds.txt")):
+        bench = bench_of(path)
+        if bench is not None:
+            runs[bench].append(command_seconds(path))
     for log in sorted(pathlib.Path(root).rglob("run.log")):
         bench = bench_of(log)
-        if bench is None:
+        if bench is None or any(folder in log.parents for folder in commands):
             continue
         found = TIME_LINE.findall(log.read_text(errors="replace"))
         runs[bench].append(sum(float(value) for value in found) if found else None)

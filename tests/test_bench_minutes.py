@@ -32,3 +32,22 @@ def test_missing_folder_fails(tmp_path):
 
 def test_empty_folder_fails(tmp_path):
     assert bench_minutes.main([str(tmp_path)]) == 1
+
+
+def test_command_bench_counts_its_own_file_and_not_its_logs(tmp_path):
+    write_log(tmp_path, "model", "typ/static", [30.0])
+    write_log(tmp_path, "model", "typ/settle", [450.0])
+    (tmp_path / "newtap" / "spec" / "model" / "typ" / "cpu_seconds.txt").write_text("600.0\n")
+    write_log(tmp_path, "model", "ss/static", [60.0])
+    (tmp_path / "newtap" / "spec" / "model" / "ss" / "cpu_seconds.txt").write_text("900\n")
+    runs = bench_minutes.collect(tmp_path)
+    assert sorted(runs["model"]) == [600.0, 900.0]
+    assert "| model | 2 | 25.0 | 0 |" in bench_minutes.table(runs)
+
+
+def test_garbled_command_file_is_a_run_without_a_time(tmp_path):
+    folder = tmp_path / "newtap" / "spec" / "flow" / "typ"
+    folder.mkdir(parents=True)
+    (folder / "cpu_seconds.txt").write_text("fast\n")
+    runs = bench_minutes.collect(tmp_path)
+    assert runs["flow"] == [None]

@@ -45,7 +45,11 @@ give the worst of the 20 seeds. **crossings** is `make crossings` (doc/crossings
 `make offset-sweep` (doc/offset_sweep.md), both on the sources of run U with the extracted core.
 **dr3** is `make dr3-sweep` (doc/dr3_sweep.md), on the same sources. Run **V**, `.ci/run` on a
 clean clone of commit 2a1c00e alone on the machine, gave every figure of run U again (its table of
-rows and its values file are the same to the last digit) in 52.4 minutes.
+rows and its values file are the same to the last digit) in 52.4 minutes. Run **X** is `make
+signoff` in the working tree with the model, logic and flow benches added (the sources of the
+commit that adds them, before the datasheet): its transistor rows give run U's figures again, and
+it is the run of the model, logic and flow rows below. The datasheet (doc/datasheet.md) collects
+these results for a designer who integrates NEWTAP, with the model's limit cases and plots.
 
 | Row | Limit | typ_27C_1v20 | ss_m40C_1v08 | ff_85C_1v32 | Run | Status |
 |---|---|---|---|---|---|---|
@@ -83,8 +87,16 @@ rows and its values file are the same to the last digit) in 52.4 minutes.
 | planted circuit fault (trim_ref's output mirror typed 4 µm wide) | caught | | | | U | caught by crossing_ss_bcs_centre_step: 2.62 mV |
 | planted layout fault (two trim groups swapped in the unit-to-bit map) | caught | | | | U | caught by LVS |
 | -10 mV lock over 20 seeds (`make offset-sweep`) | residual ≤ 2.0 | | | 1.555, local step 1.78 (20 of 20) | sweep | met |
-| cutoff_slow_10mv, cutoff_slow_20mv, mse_improvement, model_agreement | model | | | | | pending: model not built |
-| logic_bench, logic_reset, flow_* | logic | | | | | pending: not built |
+| offset_before_3sigma (mV, 20 seeds, mean ± 3σ), project | within ±24 | -9.29 to 13.61 | -9.24 to 12.22 | -12.99 to 18.75 | X | met: the transistors' 3-sigma lies inside the 0 to 24 mV that the two-tap set-up sweeps |
+| cutoff_slow_10mv, model (fc / equation, kHz) | 0.8 to 1.2 | 1.012 (5.127 / 5.065) | 1.000 (4.293 / 4.293) | 0.996 (5.403 / 5.426) | X | met |
+| cutoff_slow_20mv, model (fc / equation, kHz) | 0.8 to 1.2 | 1.012 (2.560 / 2.529) | 1.018 (2.225 / 2.187) | 0.995 (2.687 / 2.699) | X | met |
+| mse_improvement (dB), model, slow mode | ≥ 15 | 34.19 | 34.54 | 35.62 | X | met; fast mode, reported: 23.15 / 23.43 / 15.91 |
+| model_agreement (%), model against transistors | ≤ 15 | 0 (50 / 50) | 0 (53 / 53) | 0 (49 / 49) | X | met: the error loop's settling cycles, model without noise against the transistors (doc/failures/model_agreement_noise.md) |
+| logic_bench (failures) | 0 | 0 | | | X | met; the case of an X sign at the sampling edge is a listed miss (120 failures, pending logic_unknown_sign) |
+| logic_reset (unknown outputs) | 0 | 0 | | | X | met |
+| flow: setup / hold slack at slow, at fast (ns); route violations | ≥ 0; 0 | 0.453 / 0.228, 1.235 / 0.069; 0 | | | X | met, stock ORFS flow with a 5% derate |
+| planted circuit fault that moves a figure of the model (trim_ref's output mirrors typed 1 µm wide) | caught | 9.05 | 6.45 | 10.50 | trial | mse_improvement (dB) misses at every corner in a trial `signoff sim` of the model bench on a patched copy (the cutoff rows stay met, 0.986 to 1.025); in run X the faults check stopped at the patch's header, mended since |
+| planted logic fault (a counter that wraps) | caught | | | | X | caught by logic_bench |
 
 ![Trim codes and weight code against time, tap bench at typical](doc/plots/tap_codes.png)
 
@@ -107,6 +119,8 @@ it needs:
 | `make crossings` | outside CI: the range and wdac benches once at each crossing of the corners, recorded in doc/crossings.md |
 | `make dr3-sweep` | outside CI: the local steps at codes 31/32 and 47/48 over 20 seeds at ss_m40C_1v08 and ff_85C_1v32 (benches/dr3.toml), recorded in doc/dr3_sweep.md |
 | `make offset-sweep` | outside CI: the -10 mV lock over 20 seeds at ff_85C_1v32, recorded in doc/offset_sweep.md |
+| `make plots` | the datasheet's plots (doc/plots) from the run folders of the last `make test` |
+| `make flow` | the logic alone through the stock OpenROAD flow (flow/run_flow.sh), timed at the slow and fast Liberty corners, into build/flow |
 | `make power-up` | outside CI: the trim reference's settling after the supply ramp and the lowest P and Q at each corner, recorded in doc/power_up.md |
 
 CI runs `.ci/run`, which installs what it uses and calls `make test`.
@@ -169,6 +183,20 @@ The logic (rtl/) captures each sign in one flip-flop, runs two 12-bit offset cou
 13-bit weight counter that saturate at both ends, and decodes the weight to a registered
 thermometer code of both polarities. In the benches it runs in ngspice through d_cosim on
 Icarus, built by `make cosim`.
+
+The real-number model (model/) wraps the same RTL: each slicer decides at the falling clock edge
+on its real input against the threshold of its present trim code plus an offset, with Gaussian
+noise from a seeded generator, and shows the sign after its decision delay; the weight DAC gives
+the level of the present weight code. Every parameter comes from block runs of the transistors
+that the model bench makes at its own corner through the sign-off's netlists, the drawn core as
+its extraction: the static threshold of every trim code from DC sweeps of the slicer held in
+reset (benches/model_static.sp), scaled to the clocked thresholds of five searches at codes 0,
+31, 32, 33 and 63 (benches/model_clocked.sp, which also gives the decision delay), the weight
+DAC level of every code (benches/wdac.sp), and the input-referred noise, an estimate from .noise
+at the slicer's static balance point with the reset devices taken out and the rest weighted by
+an integration window of one decision delay. The model bench runs nominal, with no mismatch; the
+slicer offsets of the two-tap set-up are swept over the 0 to 24 mV that the offset bench's
+3-sigma lies within.
 
 No block closes a loop around an amplifier and none biases itself: every current is mirrored from
 ibias, so there is no stability or start-up row. The trim reference's settling after the supply ramp
@@ -237,6 +265,9 @@ mixed-mode bench prints no figure when a sign or code was unknown.
 | settle | both slicer_trim, trim_ref, bias, logic | 6 µs start-up, reset, push e to code 0 and g to code 63 with ∓100 mV DC, then 20 mV peak sines with +10 and -10 mV offsets, fast mode | e_cycles, g_cycles, push_e_code, push_g_code |
 | wdac | weight_dac, bias, tap load | one DC sweep over the 128 codes, then code 127 with iwp forced to 0.45 V and to avdd, and code 0 with iwn forced | dnl_lsb, inl_lsb, min_step_lsb, full_scale_ua, fs_low_ua, fs_high_ua, compliance_pct |
 | tap | the whole circuit and the logic | 6 µs start-up, reset (15 cycles), quadrature lock (60), in-phase (80), anti-phase (150), fast mode | rate, top_code, bottom_code, full_scale_ua, avdd_uw |
+| model | command (model/model_bench.py): slicer_trim, trim_ref, bias and weight_dac for the table, then the model, then the error loop alone on the transistors | static thresholds of the 64 codes and .noise, five clocked searches from an operating point, the 128 weight DAC codes; the model's cutoff, two-tap, limit and settling runs; the settle bench's sequence for the error slicer (benches/model_settle.sp) | fc_ratio_10mv, fc_ratio_20mv, mse_improvement_db, settle_error_pct, with the table's figures, fc and VLSB at each amplitude, mse_fast_db and the limit cases |
+| logic | command, no corner (tb/run_logic.sh): tb/newtap_logic_tb.sv and tb/newtap_reset_tb.sv in Icarus around the model | reset mid-run, enable and speed through the synchronisers, saturation of every counter at both ends in both modes, the XOR's four cases, the thermometer code of every weight code, a sign changing at the sampling edge at codes 0, 31, 32 and 63; the reset test from every state of the inputs | failures, unknown_outputs |
+| flow | command, no corner (flow/run_flow.sh): the stock ORFS flow on newtap_logic, platform ihp-sg13g2 | synthesis to detailed routing and final, then OpenSTA at the slow and at the fast Liberty corner, one at a time, on the final SPEF with a 5% derate | setup and hold slack at each corner, route_violations |
 
 Thresholds are found by a successive-approximation search at 10 µV that a bench-only
 SystemVerilog module runs through d_cosim: 15 decisions over ±163.84 mV in the range bench, 13
@@ -250,16 +281,20 @@ sample the recorded codes once a cycle; the DAC linearity from scripts/wdac_line
 ## CPU time
 
 ngspice's analysis time, one thread a run, on this 8-core machine; signoff runs up to eight runs
-at once.
+at once. A command bench (model, logic, flow) counts the CPU of its command and every process it
+starts (scripts/cpu_time.py).
 
-| Bench | Runs in CI | CPU minutes, run V (extracted core) | run U (extracted core, beside sweeps) | CI run C4 (schematic) |
-|---|---|---|---|---|
-| offset | 20 seeds × 3 corners at +10 mV, and -10, +34, -34 mV once a corner | 138.3 for 69 runs | 168.8 for 69 runs | 175.0 for 69 runs |
-| range | 3 corners and 3 crossings, the core configuration's 3 corners and the planted fault's run (runs V and U); 3 corners, 3 crossings and 3 fault runs in C4 | 51.3 for 10 runs | 64.9 for 10 runs | 50.8 for 9 runs |
-| settle | 3 | 40.7 | 59.9 | 47.3 |
-| tap | 3 | 65.7 | 112.7 | 70.8 |
-| wdac | 20 seeds × 3 corners, one DC sweep a run | 9.9 for 63 runs | 12.5 for 63 runs | 14.5 for 63 runs |
-| all | 148 (V, U), 147 (C4) | 306.0; the whole of .ci/run 52.4 minutes | 418.8; 74.1 minutes | 358.4; 55.6 minutes |
+| Bench | Runs in CI | CPU minutes, run X | run V (extracted core) | run U (extracted core, beside sweeps) | CI run C4 (schematic) |
+|---|---|---|---|---|---|
+| model | 3 corners: the characterisation (static sweeps and .noise, 0.6 minutes; clocked searches, about 1.7; weight DAC, 0.1), the model's runs (about 2.5) and the error loop alone on the transistors (about 7.5); the model fault's 3 more | 35.6 for 3 runs | | | |
+| logic | 1, and the logic fault's run | 0.1 | | | |
+| flow | 1 | 3.6 | | | |
+| offset | 20 seeds × 3 corners at +10 mV, and -10, +34, -34 mV once a corner | 146.0 for 69 runs | 138.3 for 69 runs | 168.8 for 69 runs | 175.0 for 69 runs |
+| range | 3 corners and 3 crossings, the core configuration's 3 corners and the planted fault's run (runs V and U); 3 corners, 3 crossings and 3 fault runs in C4 | 52.0 for 10 runs | 51.3 for 10 runs | 64.9 for 10 runs | 50.8 for 9 runs |
+| settle | 3 | 43.6 | 40.7 | 59.9 | 47.3 |
+| tap | 3 | 75.4 | 65.7 | 112.7 | 70.8 |
+| wdac | 20 seeds × 3 corners, one DC sweep a run | 10.5 for 63 runs | 9.9 for 63 runs | 12.5 for 63 runs | 14.5 for 63 runs |
+| all | 154 (X), 148 (V, U), 147 (C4) | 366.9 without the model fault's 3 runs; 56.2 minutes for both configurations | 306.0; the whole of .ci/run 52.4 minutes | 418.8; 74.1 minutes | 358.4; 55.6 minutes |
 
 Run V is `.ci/run` on a clean clone of commit 2a1c00e with an empty HOME, alone on the machine:
 exit 0, signoff/newtap.toml SIGNOFF OPEN and signoff/newtap_core.toml SIGNOFF PASS. Runs V and U
@@ -269,6 +304,11 @@ once), `make offset-sweep` (two) and `make dr3-sweep` (five) for most of its hou
 37% higher than run V's for the same runs; its tap runs took 37.4 to 37.7 CPU minutes each, run V's
 21.8 to 22.0. The tap runs start after the offset runs and set the end of the run. The planted
 circuit fault runs one range run (the ss crossing).
+
+Run X is `make signoff` in the working tree (the sources of the commit that adds the model, logic
+and flow benches), alone on the machine: newtap SIGNOFF FAIL, since the faults check stopped the
+model fault at its patch header (mended since) before running it, and newtap_core SIGNOFF PASS. Its
+table therefore lacks the model fault's three model runs, about 36 CPU minutes more.
 
 signoff/newtap_core.toml adds DRC, LVS and extraction of the drawn core (14 s in run V), its planted
 layout fault (3 s) and the range bench at the three corners (5.3 minutes of wall time). The
@@ -318,8 +358,11 @@ The design follows NEWTAP architecture, with these changes.
 | rtl/ | newtap_logic and its modules |
 | benches/ | ngspice decks and the bench-only SystemVerilog modules they load |
 | layout/ | the klayout.db script of the drawn core and its own LU.b and wide-line spacing measures |
-| scripts/ | measurement code (settling, adaptation rate, DAC linearity), the DAC generator, the plot and the CPU table |
+| model/ | the real-number model, its characterisation from block runs, its own runs and their measurements |
+| tb/ | the logic bench and the reset test, in Icarus |
+| flow/ | the stock OpenROAD flow of newtap_logic: config.mk, the SDC and its one script |
+| scripts/ | measurement code (settling, adaptation rate, DAC linearity), the DAC generator, the plots and the CPU table |
 | tests/ | pytest tests of the measurement code, and their cases |
 | signoff/ | the locked limits copy, the configuration and the pending list |
-| doc/ | design review, design failure notes and plots |
+| doc/ | datasheet, design review, design failure notes and plots |
 
