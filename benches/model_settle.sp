@@ -47,15 +47,8 @@ XCw1 itail_e 0 cparasitic c=8f
 XCw3 itrim_e 0 cparasitic c=8f
 XCw8 clk 0 cparasitic c=10f
 
-* the other outputs into the input devices of their next stages: the gradient slicer's tail
-* diode, its trim DAC reference (cascode diode over a 16-unit stack) and the weight DAC's reference
-XMgt itail_g itail_g 0 0 sg13_lv_nmos w=40u l=2u ng=4
-XMgcd itrim_g itrim_g gref 0 sg13_lv_nmos w=1u l=0.5u
-XMgra gref gref gr1 0 sg13_lv_nmos w=24u l=10u ng=16
-XMgrb gr1 gref gr2 0 sg13_lv_nmos w=24u l=10u ng=16
-XMgrc gr2 gref gr3 0 sg13_lv_nmos w=24u l=10u ng=16
-XMgrd gr3 gref 0 0 sg13_lv_nmos w=24u l=10u ng=16
-XMwref iref_w iref_w 0 0 sg13_lv_nmos w=2u l=4u
+* the other outputs into their next stages' input devices
+.include model_loads.sp
 
 * the sign's next stage is one capture flip-flop; a kit buffer stands for its D input,
 * since the flip-flop's floating internal nodes can stop a run with 'timestep too small'
