@@ -312,3 +312,9 @@ model, logic and flow benches (README, Results).
      - full_scale can pass or fail on the adaptation rate, not the DAC
      - Open.
      - not yet
+   * - DR32
+     - Residual and DNL rows named no condition; other input levels meet the lock codes' step,
+       and DNL grows towards avdd.
+     - misleads an integrator
+     - Rows name the +10 mV lock and diode loads; the step bounds the residual.
+     - datasheet, Results

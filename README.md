@@ -53,7 +53,7 @@ these results for a designer who integrates NEWTAP, with the model's limit cases
 
 | Row | Limit | typ_27C_1v20 | ss_m40C_1v08 | ff_85C_1v32 | Run | Status |
 |---|---|---|---|---|---|---|
-| residual_offset (mV, 20 seeds) | ≤ 2.0 | 1.485 | 1.425 | 1.345 | U | met |
+| residual_offset (mV, 20 seeds), after a lock on +10 mV of DC, the code held in that run | ≤ 2.0 | 1.485 | 1.425 | 1.345 | U | met |
 | residual_offset_1mv, stretch | ≤ 1.0 | 1.485 | 1.425 | 1.345 | U | stretch, missed (17 of 60 runs above 1 mV) |
 | offset_before_trim (mV, 20 seeds) | reported | -9.3 to 7.1, σ 3.8 | -10.0 to 5.8, σ 3.6 | -10.0 to 10.0, σ 5.3 | U | reported; σ 2.6 to 3.0 on the schematic in run S |
 | largest_local_step (mV, 20 seeds), project | ≤ 1.9 | 1.74 | 1.67 | 1.74 | U | met |
@@ -73,7 +73,7 @@ these results for a designer who integrates NEWTAP, with the model's limit cases
 | local steps 31/32 and 47/48 over 20 seeds (DR3) | ≤ 1.9 | | 1.56 / 1.67 (20 of 20) | 1.95 / 1.85 (20 of 20) | dr3 | missed at ff: the step from 31 to 32 is 1.95 mV at seed 11, one of the 40 values above 1.9 (pending dr3_local_step) |
 | settle_e (cycles) | ≤ 200 | 50 | 53 | 49 | U | met |
 | settle_g (cycles) | ≤ 200 | 73 | 73 | 71 | U | met; the final code is read over half of the codes' 200-cycle wander (DR27, pending) |
-| wdac_dnl (LSB, 20 seeds) | ≤ 0.5 | 0.078 | 0.097 | 0.065 | U | met |
+| wdac_dnl (LSB, 20 seeds), into the tap's diode loads | ≤ 0.5 | 0.078 | 0.097 | 0.065 | U | met |
 | wdac_monotonic (LSB, 20 seeds) | ≥ 0 | 0.922 | 0.903 | 0.936 | U | met |
 | wdac_inl (LSB, 20 seeds), stretch | ≤ 0.5 | 0.337 | 0.421 | 0.280 | U | stretch, met |
 | wdac_full_scale_at_045 (µA), project | 19 to 21 | 20.09 | | | U | met |

@@ -60,7 +60,7 @@ the rppd type (see the pins below).
 | clock | 20 MHz, 50% duty, edges of about 100 ps |
 | ibias | 10 µA at typical; it follows the rppd sheet resistance (about ±10% over the resistor corners) and its temperature coefficient |
 | e, g inputs | 10 to 20 mV peak at 1.9 MHz, DC offset up to half the amplitude, common mode avdd/2, 1 kΩ source each side |
-| loads of iwp, iwn | the tap's input mirror, a diode-connected PMOS each (about 0.5 V below avdd), or any voltage from 0.45 V to avdd |
+| loads of iwp, iwn | the tap's input mirror, a diode-connected PMOS each (about 0.5 V below avdd), or any voltage from 0.45 V to avdd; the DNL in Results is into the diode loads, and it grows as the outputs approach avdd |
 
 ## Timing
 
@@ -111,18 +111,18 @@ the worst of 20 seeds.
 
 | Figure | Limit | typ_27C_1v20 | ss_m40C_1v08 | ff_85C_1v32 | Source |
 |---|---|---|---|---|---|
-| residual offset after trim (mV, 20 seeds) | ≤ 2.0 | 1.485 | 1.425 | 1.345 | extracted |
+| residual offset after trim, after a lock on +10 mV of DC, the code held in that run (mV, 20 seeds) | ≤ 2.0 | 1.485 | 1.425 | 1.345 | extracted |
 | residual offset, −10 / +34 / −34 mV of input DC (mV) | ≤ 2.0 | 1.185 / 1.105 / 1.295 | 0.685 / 0.585 / 0.435 | 1.445 / 0.555 / 0.455 | extracted |
-| largest local step at the held code (mV, 20 seeds) | ≤ 1.9 | 1.74 | 1.67 | 1.74 | extracted |
+| local step at the code held after that lock; step from 31 to 32 in `make dr3-sweep`, the bound on the residual over input levels (mV, 20 seeds) | ≤ 1.9 | 1.74; not run | 1.67; 1.56 | 1.74; 1.95 | extracted; the step from 31 to 32 misses at ff (seed 11, doc/dr3_sweep.md, pending) |
 | offset before trim, mean ± 3σ (mV, 20 seeds) | reported | −9.29 to 13.61 | −9.24 to 12.22 | −12.99 to 18.75 | extracted |
 | trim range, code 0 / code 63 (mV) | beyond ±40 | −49.965 / +51.495 | −47.755 / +48.755 | −50.755 / +52.555 | extracted |
 | centre step, clocked (mV) | 1.30 to 1.60 | 1.58 | 1.365 | 1.685 | extracted; missed at ff |
 | clocked step over static step | 0.95 to 1.05 | 1.065 | 1.002 | 1.091 | extracted; missed at typ and ff |
 | step compression at ±34 mV | ≤ 1.05 | 1.019 | 1.136 | 0.955 | extracted; missed at ss |
 | fast-mode settling from the farthest code, e / g (cycles) | ≤ 200 | 50 / 73 | 53 / 73 | 49 / 71 | extracted |
-| weight DAC DNL (LSB, 20 seeds) | ≤ 0.5 | 0.078 | 0.097 | 0.065 | schematic weight DAC |
-| weight DAC smallest step (LSB, 20 seeds) | ≥ 0 | 0.922 | 0.903 | 0.936 | schematic weight DAC |
-| weight DAC INL (LSB, 20 seeds) | ≤ 0.5, stretch | 0.337 | 0.421 | 0.280 | schematic weight DAC |
+| weight DAC DNL into the tap's diode loads (LSB, 20 seeds) | ≤ 0.5 | 0.078 | 0.097 | 0.065 | schematic weight DAC |
+| weight DAC smallest step, the same loads (LSB, 20 seeds) | ≥ 0 | 0.922 | 0.903 | 0.936 | schematic weight DAC |
+| weight DAC INL, the same loads (LSB, 20 seeds) | ≤ 0.5, stretch | 0.337 | 0.421 | 0.280 | schematic weight DAC |
 | weight DAC code-127 current at 0.45 V (µA); compliance shift (%) | 19 to 21 at typ; ≤ 2 | 20.09; 0.25 | 0.12 | 0.50 | schematic weight DAC |
 | adaptation rate (codes a cycle) | ≥ 0.8 | 0.873 | 0.920 | 0.873 | extracted, whole circuit |
 | full-scale weight current into the tap load (µA) | 19 to 21 at typ | 19.50 | 18.19 | 21.56 | extracted, whole circuit; read before the weight has reached code 127 (DR31) |
@@ -155,8 +155,10 @@ The corners were crossed too (run X, and `make crossings` on run U's sources, do
 
 The trim range holds at every corner and crossing. The clocked step on the drawn loads stands up to
 9% above trim_ref's static step and leaves its 1.33 to 1.60 mV window at ff and at three crossings
-(design review DR25, on the pending list); the residual offset, which the step bounds, stays within
-2 mV at every corner over 20 seeds.
+(design review DR25, on the pending list). The residual after a lock on +10 mV stays within 2 mV
+at every corner over 20 seeds, and over input levels it is bounded by the local step at the lock
+codes, at most 1.95 mV at ff_85C_1v32 among the steps from 31 to 32 and from 47 to 48 that
+`make dr3-sweep` measures.
 
 ## Limits of the technique
 
